@@ -18,8 +18,11 @@
 *            cm nodes = vcm (bootsw), y1 floats and holds.
 *   phase 2: a = vrefp or vrefn by d (bootsw or Mrn, p2d gated), out = y1 (bootsw, p2),
 *            cm nodes = out (bootsw): y1 += (Cs1/Ci1)(vin - vref), Cs1/Ci1 = 1/4.
-* MIM values: C = 2 fF/um^2 * (W + 0.15)(L + 0.15); the 1 pF unit is 22.21 um square, Ci1 is
-* four units so that Cs1/Ci1 keeps its ratio (edges included). Every bottom plate sits on the
+* MIM values: C = 2 fF/um^2 * (W + 0.15)(L + 0.15); the 1.5 pF unit is 27.24 um square, Ci1 is
+* four units so that Cs1/Ci1 keeps its ratio (edges included). Every capacitor here is 1.5 times
+* its first size (Cs1 was 1 pF), with ota1's main branch: the integrating phase's noise estimate
+* (int1_noise) implied 88.4 dB of dynamic range at ff_hot with the first sizes, under the 89 dB
+* that the design review asks for before drawing, and the sampled OTA noise goes as 1/C. Every bottom plate sits on the
 * driven side (a, y1, x for the coupling caps, cm for the CMFB caps) and has a 5% parasitic to
 * vss (an estimate: the MIM model has none).
 
@@ -27,38 +30,41 @@
 + y1p y1n cmp cmn ckdp ckdpb ckdn ckdnb p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
 
 *** capacitors, p half
-* Cs1: 1 pF (kT/C budget of the architecture, Noise), bottom on ap
-XCs1p xp ap sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-Cs1pb ap vss 50f
-* Ci1: 4 pF = four 1 pF units (c1 = 1/4), bottom on y1p
-XCi1p1 xp y1p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-XCi1p2 xp y1p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-XCi1p3 xp y1p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-XCi1p4 xp y1p sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-Ci1pb y1p vss 200f
-* Ccn, Ccp: 0.5 pF each, carry both inverter gates with x; bottom on x (the driving side)
-XCcnp gnp xp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCcpp gpp xp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-Cccpb xp vss 50f
-* CMFB: 0.25 pF from cmp to each x, 0.25 pF from cmn to each x; bottom on the cm node
-XCmpp xp cmp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-XCmpn xn cmp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-Ccmpb cmp vss 25f
+* Cs1: 1.5 pF (kT/C 5.7e-11 V^2 in band at 125 C, under the architecture's Noise budget of
+* 8.6e-11 for 1 pF, which leaves room for the OTA's share), bottom on ap
+XCs1p xp ap sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+Cs1pb ap vss 75f
+* Ci1: 6 pF = four 1.5 pF units (c1 = 1/4), bottom on y1p
+XCi1p1 xp y1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+XCi1p2 xp y1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+XCi1p3 xp y1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+XCi1p4 xp y1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+Ci1pb y1p vss 300f
+* Ccn, Ccp: 0.75 pF each (half of Cs1: several times ota1's gate capacitance, so x reaches the
+* gates with little loss), carry both inverter gates with x; bottom on x (the driving side)
+XCcnp gnp xp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
+XCcpp gpp xp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
+Cccpb xp vss 75f
+* CMFB: 0.375 pF from cmp to each x, 0.375 pF from cmn to each x (2 Cm / Ci1 = 1/8 of a
+* common-mode error removed a cycle); bottom on the cm node
+XCmpp xp cmp sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
+XCmpn xn cmp sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
+Ccmpb cmp vss 37.5f
 
 *** capacitors, n half
-XCs1n xn an sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-Cs1nb an vss 50f
-XCi1n1 xn y1n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-XCi1n2 xn y1n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-XCi1n3 xn y1n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-XCi1n4 xn y1n sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-Ci1nb y1n vss 200f
-XCcnn gnn xn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCcpn gpn xn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-Cccnb xn vss 50f
-XCmnp xp cmn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-XCmnn xn cmn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
-Ccmnb cmn vss 25f
+XCs1n xn an sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+Cs1nb an vss 75f
+XCi1n1 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+XCi1n2 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+XCi1n3 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+XCi1n4 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+Ci1nb y1n vss 300f
+XCcnn gnn xn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
+XCcpn gpn xn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
+Cccnb xn vss 75f
+XCmnp xp cmn sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
+XCmnn xn cmn sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
+Ccmnb cmn vss 37.5f
 
 *** reference low: vrefn (0.41 to 0.59 V) to a, plain nfet, Vgs >= 1.2 V
 * 2 um / 0.15 um: about 1 kOhm at ss_cold, small against the OTA's settling in phase 2
@@ -68,7 +74,7 @@ Xrnn an ckdp vrefn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 p
 *** auto-zero: gn to out in phase 1, nfet. gn sits at M1's auto-zero Vgs: 0.49 V (ff_hot) to
 * 0.75 V (ss_cold) with the bias cell (a run here), where a pfet with its gate at 0 V is off.
 * 2 um / 0.15 um: about 30 kOhm at ss_cold, 0.75 V (Vgs only 0.87 V at -40 C), 1.5 kOhm at tt;
-* its channel and overlap charge (a few fC) land nearly equal on both halves' 0.5 pF couplings
+* its channel and overlap charge (a few fC) land nearly equal on both halves' 0.75 pF couplings
 Xazp gnp p1 outp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xazn gnn p1 outn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

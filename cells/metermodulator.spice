@@ -10,8 +10,9 @@
 Xbias  ibias vp1 vp2 vbn vbp vcn vcp vrn vrp vcn2 vcp2 vdd vss bias
 * the phases from the 1 MHz clock
 Xclk   clk p1 p1b p1d p1db p1a p1ab p2 p2b p2d p2db pc vdd vss clkgen
-* first integrator: d is bs, the latched decision
-Xint1  vinp vinn vrefp vrefn vcm bs db y1p y1n vp1 vbn vbp vcn vcp vrn vrp
+* first integrator: d is bs, the latched decision; each ota1 output (otap, otan) joined here to
+* the switches it drives (outp, outn)
+Xint1  vinp vinn vrefp vrefn vcm bs db y1p y1n outp outn outp outn vp1 vbn vbp vcn vcp vrn vrp
 +      p1 p1b p1d p1db p2 p2b p2d p2db vdd vss int1
 * second integrator
 Xint2  y1p y1n vcm y2p y2n vp2 vcn2 vcp2 p1 p1b p1d p1db p2 p2b p2d p2db vdd vss int2

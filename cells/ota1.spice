@@ -4,8 +4,13 @@
 *
 * Main branch (no other device in the stack, architecture "Bias of the inverters"):
 *   vdd - M2 (gate gp) - B - M4 (gate gp4) - out - M3 (gate gn3) - A - M1 (gate gn) - vss
-*   6 uA at tt: in the auto-zero phase gp sits on vp1 (a PMOS line made by a replica of M2/M4 in
-*   the bias cell) and gn is shorted to out, so M1 takes M2's current.
+*   9 uA at tt: in the auto-zero phase gp sits on vp1 (a PMOS line made by a replica of M2/M4 in
+*   the bias cell) and gn is shorted to out, so M1 takes M2's current. The main branch is 1.5 times
+*   its first size (6 uA), with the first integrator's capacitors: the integrating phase's noise
+*   estimate (int1_noise) implied 88.4 dB of dynamic range at ff_hot with the first sizes, under
+*   the 89 dB that the design review asks for before drawing; the sampled OTA noise goes as
+*   1/C, so the capacitors and the current (for the same bandwidth) scale together. The bias cell
+*   is unchanged: its replicas set current densities, which stay the same.
 * N booster (drives M3's gate, keeps A at vrn): PMOS differential pair M5 (gate A) and M5R (gate
 *   vrn) on the tail source M13, current sink M7 at the fold f5, level-shift cascode M9 (gate
 *   vcn), load M11. M5R's drain goes to vss. Av1 = (gm5/2) (ro11 || gm9 ro9 (ro5 || ro7)).
@@ -34,20 +39,20 @@
 *
 .subckt ota1 gn gp out vbn vbp vcn vcp vrn vrp vdd vss
 * --- main branch ---
-* M1: 20/1, weak inversion at 6 uA (gm/Id about 21 /V, Vdsat about 65 mV) for low Vdsat (swing)
+* M1: 30/1, weak inversion at 9 uA (gm/Id about 21 /V, Vdsat about 65 mV) for low Vdsat (swing)
 *     and gm; L = 1 for gm*ro about 120.
-XM1 a gn vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* M3: 20/1 cascode, same density as M1 so that the bias cell's replica (M1/M3 at 1/24 scale)
-*     predicts A; L = 1 for intrinsic gain under the booster.
-XM3 out gn3 a vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* M4: 80/0.5 cascode in 20 fingers of 4 um, wide and short for the lowest |Vgs| (its gate must
+XM1 a gn vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* M3: 30/1 cascode, same density as M1 so that the bias cell's replica (M1/M3 at 1/36 scale, the
+*     same current density) predicts A; L = 1 for intrinsic gain under the booster.
+XM3 out gn3 a vss sky130_fd_pr__nfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* M4: 120/0.5 cascode in 30 fingers of 4 um, wide and short for the lowest |Vgs| (its gate must
 *     stay above M12's Vdsat at ss_cold, 1.62 V) and low Vdsat; the booster supplies the gain
 *     L = 0.5 gives up. Same 4 um finger as its replicas in the bias cell (MR4, MR4P).
-XM4 out gp4 b vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* M2: 80/1 in 20 fingers of 4 um, deep weak inversion at 6 uA (Vdsat about 80 mV); the
+XM4 out gp4 b vdd sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=30 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* M2: 120/1 in 30 fingers of 4 um, deep weak inversion at 9 uA (Vdsat about 80 mV); the
 *     fingers match its replicas in the bias cell (4 um fingers at 0.3 uA a finger), which set
 *     vp1 and vrp (PMOS threshold depends on finger width below about 5 um: widths kept equal).
-XM2 b gp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM2 b gp vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=1 nf=30 ad=34.8 as=34.8 pd=240.58 ps=240.58
 * --- N booster (pair M5/M5R, tail M13, sink M7, level shift M9, load M11) ---
 * M5, M5R: 8/0.5, 2 fingers of 4 um each, 0.5 uA a side at balance: weak inversion (gm about
 *     14 uS), L = 0.5 for a low |Vgs| (the tail must stay 0.3 V or more below vdd at ss_cold,
