@@ -4,11 +4,12 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 
-.PHONY: test demo plots sim-% clean
+.PHONY: test demo plots layout layout-plot sim-% clean
 
 # The acceptance check: signoff, whole, on each configuration in signoff/. Only a last line
-# SIGNOFF PASS is a sign-off; SIGNOFF OPEN means all that failed is on signoff/pending.
-test:
+# SIGNOFF PASS is a sign-off; SIGNOFF OPEN means all that failed is on signoff/pending. The
+# drawn cells' GDS is built first: the configurations simulate their extracted netlists.
+test: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # The transistor modulator at tt on a default DC input (+0.3 FS): prints the bitstream mean and
@@ -25,6 +26,20 @@ plots: demo
 	  mkdir -p build/plots/gain; ln -sfn ../$$c/spec/ota1_dc/$$c build/plots/gain/$$c; done
 	$(PY) docs/plot_gain.py build/plots/gain docs/plots/ota1_gain.png
 	cp build/demo/demo.png docs/plots/demo.png
+
+# The drawn cells' GDS, from the drawing script (never committed): build/gds/ota1.gds. Always
+# redrawn (it takes a second), so that a patched copy of the script is never judged on an old GDS.
+# The script needs KLayout's Python module: $PYTHON_EXE on this machine.
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN      := ota1
+layout:
+	@mkdir -p build/gds
+	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) layout/draw.py $$c build/gds/$$c.gds; echo "drew build/gds/$$c.gds"; done
+
+# The committed picture of ota1's layout (docs/plots/ota1_layout.png), drawn by
+# layout/plot_layout.py with KLayout's LayoutView from the GDS that `make layout` writes.
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/ota1.gds docs/plots/ota1_layout.png 1400
 
 # One bench at one corner while designing, e.g. `make sim-ota1_dc CORNER=ss_cold`.
 CORNER ?= tt

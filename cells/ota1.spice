@@ -93,10 +93,4 @@ XM12B m12 vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps
 *     parasitics (3 and 5 fF) are shorted there.
 XCC3 gn3 vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XCC4 gp4 vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-* --- estimated wire loads ---
-* out runs to the integrating and sampling capacitors: about 5 fF of wire (estimate).
-Cw_out out vss 5f
-* booster outputs run the length of M3 and M4 (20 and 40 um): about 3 fF each (estimate).
-Cw_gn3 gn3 vss 3f
-Cw_gp4 gp4 vss 3f
 .ends ota1
