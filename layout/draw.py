@@ -55,8 +55,8 @@ ENDCAP = 130           # poly.8: poly extends 0.13 past diffusion
 BAR_GAP = 350          # gate bar from diffusion: over ENDCAP + poly.2 (0.21) to a gate not on it
 POLY_LICON = 50        # licon.8: poly encloses licon by 0.05 (0.08 one way, licon.8a: along the bar)
 BAR_H = LICON + 2 * POLY_LICON  # 270
-NPC_LICON = 100        # licon.9: npc encloses a poly licon by 0.1
-LI_LICON = 80          # li.5: li encloses licon by 0.08 on two opposite sides
+NPC_LICON = 100        # npc encloses a poly licon by 0.1 (the kit's front-end rule table)
+LI_LICON = 80          # li.5: li passes licon by 0.08 on two opposite sides
 MCON = 170             # ct.1
 MCON_S = 190           # ct.2
 M1_MCON = 60           # m1.5: met1 encloses mcon by 0.06 one way (0.03 all round, m1.4)
@@ -72,7 +72,7 @@ V2_END = 85            # via2.5: met2 passes via2 by 0.085 at the track's end
 TRUNK = 400            # met3 trunk; via2 enclosure 0.1 (m3.4 asks 0.065), via3 0.1 (via3.5 0.09)
 TRUNK_S = 300          # m3.2
 VIA3 = 200             # via3.1
-IMP = 125              # nsd.5a/psd.5a: implant encloses diffusion by 0.125
+IMP = 125              # implant round diffusion and tap, as Magic grows it in its GDS (0.125)
 NWELL_PDIFF = 180      # difftap.8: n-well encloses p diffusion by 0.18 (n-tap too, difftap.10)
 NWELL_S = 1270         # nwell.2a
 NDIFF_NWELL = 340      # difftap.9
@@ -133,7 +133,7 @@ def via3(c, x, y):
 
 
 def poly_contact(c, x, y):
-    """A licon on poly centred at (x, y) with its npc (licon.9); poly and li are the caller's."""
+    """A licon on poly centred at (x, y) with its npc; poly and li are the caller's."""
     h = LICON // 2
     c.box("licon", x - h, y - h, x + h, y + h)
     c.box("npc", x - h - NPC_LICON, y - h - NPC_LICON, x + h + NPC_LICON, y + h + NPC_LICON)
@@ -493,6 +493,7 @@ def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
 
     # ---------------- PMOS block: one n-well on vdd ----------------
     pw_y1 = ring_y2 + 300              # difftap.11 asks 0.13 from a p tap to an n-well
+    assert pw_y1 - (tr_y2 + NWELL_PDIFF) >= NWELL_S, "the two n-wells are too close (nwell.2a)"
     pr_x1, pr_y1 = NWELL_PDIFF, pw_y1 + NWELL_PDIFF
     mir, m10, lo, hi = st["mirror"], st["m10"], st["stack_lo"], st["stack_hi"]
     px = pr_x1 + TAP_W + gap
