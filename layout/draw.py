@@ -402,13 +402,15 @@ def ota1_strips(sizes, gates):
 
 
 # trunk x positions (nm), by hand from the connection spans that --spans prints: gn3 over CC3 and
-# gp4 over CC4 (their met4 straps drop straight down), the tn well's five at least 1.34 from CC3
-# (capm.11), a port's lone trunk beside its stub (no via2 on a via1), 0.7 apart where they overlap.
+# gp4 over CC4 (their met4 straps drop straight down), a port's lone trunk beside its stub (no via2
+# on a via1), 0.7 apart where they overlap (0.4 wide, m3.2).
 OTA1_TRUNKS = {
     "gn": 1600, "out": 3400, "vcp": 5400, "gp4": 6300, "f6": 11000, "vbn": 13000, "b": 14200,
-    "gn3": 16000, "vrp": 17400, "vdd": 18800, "vcn": 19900, "vbp": 19900, "vss": 21100,
-    "f5": 21800, "tn": 22500, "a": 23900, "gp": 23600, "vrn": 24500,
+    "gn3": 16000, "vrp": 17400, "vdd": 18800, "vcn": 19900, "vbp": 19900, "gp": 23600,
 }
+# the tn well's trunks, from the left edge of the N booster's pair (which follows CC3, so that
+# they keep capm.11's 1.34 from it), 0.7 apart
+OTA1_TN_TRUNKS = {"vss": -200, "f5": 500, "tn": 1200, "a": 2600, "vrn": 3200}
 
 
 def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
@@ -420,7 +422,7 @@ def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
     mirrored."""
     c = Cell(layout, "ota1")
     st = ota1_strips(sizes, gates)
-    trunk_x = OTA1_TRUNKS if trunk_x is None else trunk_x
+    trunk_x = dict(OTA1_TRUNKS if trunk_x is None else trunk_x)
     bar = BAR_GAP + BAR_H + NPC_LICON - POLY_LICON  # a diffusion edge to its bar's npc edge: 0.72
     gap = 500      # a ring's inner edge from anything inside it (over difftap.3 and the implants)
     margin = 200   # a bar's npc edge to its zone's first track (met2 may cross poly and li)
@@ -463,9 +465,6 @@ def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
     cc3_x = cc4_x + w4 + MIM_GAP
     cap4 = mim(c, cc4_x, cap_y, w4, l4)
     cap3 = mim(c, cc3_x, cap_y, w3, l3)
-    # met3 along the plates' lower edges: one polygon from CC4 through CC3 to the vss trunk,
-    # so that Magic sees no unrelated met3 by either capm (capm.11)
-    c.box("m3", cc4_x, cap_y, trunk_x["vss"] + TRUNK // 2, cap_y + 1000)
 
     # the N booster's pair in its own n-well (bodies on tn), ringed by n taps on tn, right of CC3
     p5 = st["pair5"]
@@ -477,6 +476,10 @@ def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
     z_tu = Zone("tn_up", p5_y + p5.w + bar + margin, [["a"]])
     zones += [z_td, z_tu]
     p5_x = tr_x1 + TAP_W + gap
+    trunk_x.update({net: p5_x + dx for net, dx in OTA1_TN_TRUNKS.items()})
+    # met3 along the plates' lower edges: one polygon from CC4 through CC3 to the vss trunk,
+    # so that Magic sees no unrelated met3 by either capm (capm.11)
+    c.box("m3", cc4_x, cap_y, trunk_x["vss"] + TRUNK // 2, cap_y + 1000)
     for e in p5.draw(c, p5_x, p5_y):
         (z_td if e[3] == "down" else z_tu).take(c, e)
     tr_x2 = p5_x + p5.width + gap + TAP_W
@@ -533,6 +536,11 @@ def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
         strap[net] = cap[3] + CAPM_KEEP + 300  # the trunk's lower end stays 1.34 off the capm
         ends[net] = [strap[net]]
     spans = trunks(c, zones, trunk_x, ends)
+    for cap in (cap4, cap3):           # capm.11: no other trunk within 1.34 of a capm
+        for net, (y1, y2) in spans.items():
+            near_y = y1 < cap[3] + CAPM_KEEP and y2 > cap[1] - CAPM_KEEP
+            near_x = trunk_x[net] + TRUNK // 2 > cap[0] - CAPM_KEEP and trunk_x[net] - TRUNK // 2 < cap[2] + CAPM_KEEP
+            assert net == "vss" or not (near_x and near_y), f"trunk {net} is within 1.34 um of a capm"
     for net, cap in (("gp4", cap4), ("gn3", cap3)):
         xt, yv = trunk_x[net], strap[net]
         assert cap[0] + 300 <= xt <= cap[2] - 300, f"{net} trunk is not over its MIM"
