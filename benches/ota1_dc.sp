@@ -10,7 +10,9 @@ Iref vdd ibs 1u
 Rref vdd ibs 1G
 Vmi ibs ibias 0
 Xbias ibias vp1 vp2 vbn vbp vcn vcp vrn vrp vcn2 vcp2 vdd 0 bias
-Xdut gn gp out vbn vbp vcn vcp vrn vrp vdd 0 ota1
+* ota1's supply through an ammeter: its whole current (main branch and both boosters)
+Vmo vdd vddo 0
+Xdut gn gp out vbn vbp vcn vcp vrn vrp vddo 0 ota1
 * load: the integrator's 1.5 pF (no effect at DC, kept for the operating point's sake)
 Cl out 0 1.5p
 * --- bench servo (not part of the IP) ---
@@ -32,7 +34,7 @@ Rgn gnx gn 500
 Bgp gps 0 V = v(vp1) + (1 - v(mode)) * (v(gn) - v(gaz))
 Rgp gps gp 500
 .nodeset v(ctl)=0.6 v(gn)=0.6
-.save v(vdd) v(out) v(gn) v(vp1) v(xdut.a) v(xdut.b) i(vmi) @m.xdut.xm2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xm2.msky130_fd_pr__pfet_01v8[gm]
+.save v(vdd) v(out) v(gn) v(vp1) v(xdut.a) v(xdut.b) i(vmi) i(vmo)
 .control
 * auto-zero operating point: gn_az
 op
@@ -51,12 +53,10 @@ set vmid = $&vmid
 alterparam levp = $vmid
 reset
 op
-let i_main_ua = 1e6 * @m.xdut.xm2.msky130_fd_pr__pfet_01v8[id]
 let va_v = v(xdut.a)
 let vb_v = v(xdut.b)
-let va_vdsat_mv = 1000 * (v(xdut.a) - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let gm_us = 1e6 * (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xm2.msky130_fd_pr__pfet_01v8[gm])
-print i_main_ua va_v vb_v va_vdsat_mv gm_us
+let i_ota_ua = 1e6 * i(vmo)
+print i_ota_ua va_v vb_v
 * levels: every 50 mV from 0.2 V to VDD - 0.2 V, then exactly VDD - 0.2 V and VDD - 0.3 V (0.2 V
 * and 0.3 V are on the grid). Each operating point starts from the one before, so the levels go
 * from mid-output down, then from mid-output up.

@@ -3,8 +3,8 @@
 *
 * Lines (shared by the two halves of each OTA):
 *   vbn, vbp   NMOS and PMOS mirror gates of ota1's boosters and level shifts
-*   vp1        PMOS gate line of ota1's M2: a replica stack of M2/M4 at 4 of its 30 fingers
-*              (1.2 uA) whose M2 drain is held by the replica cascode, so M2 gets 9 uA at its
+*   vp1        PMOS gate line of ota1's M2: a replica stack of M2/M4 at 4 of its 32 fingers
+*              (1.2 uA) whose M2 drain is held by the replica cascode, so M2 gets 9.6 uA at its
 *              own drain level
 *   vp2        the same for ota2's M2 (1.5 uA a half), replica at 4/10
 *   vcn2, vcp2 cascode gates that hold the input devices' drains (A, B) a little above their
@@ -40,12 +40,12 @@ XMBS ibias vdd vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd
 XMB1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MB2: 16/1, 4 fingers of 4 um, PMOS diode at 1 uA (0.25 uA a 4 um finger): vbp.
 XMB2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* --- NMOS drain level: replica of ota1's M1/M3 (30/1 at 9 uA) at 0.25 uA, the same density ---
+* --- NMOS drain level: replica of ota1's M1/M3 (32/1 at 9.6 uA) at 0.25 uA, the same density ---
 * MB3: 4/1 (one 4 um finger) from vbp, 0.25 uA into the replica.
 XMB3 g1r vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MR3: 0.84/1, ota1's M3 at 1/36, density-matched: same Vgs and body effect as M3.
+* MR3: 0.84/1, ota1's M3 at 1/38, density-matched: same Vgs and body effect as M3.
 XMR3 g1r vcn2 vrn vss sky130_fd_pr__nfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* MR1: 0.84/1, ota1's M1 at 1/36; its gate is taken from the top of the stack (wide-swing mirror
+* MR1: 0.84/1, ota1's M1 at 1/38; its gate is taken from the top of the stack (wide-swing mirror
 *      input), so it carries the 0.25 uA and its drain vrn sits at vcn2 - Vgs(MR3).
 XMR1 vrn g1r vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * MB4: 4/1 (one 4 um finger) from vbp, 0.25 uA into the vcn2 generator.
@@ -53,16 +53,16 @@ XMB4 vcn2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps
 * MC1: 0.42/10 diode (about 130 times lower W/L per uA than MR3): its Vgs exceeds MR3's so that
 *      vrn sits 60 to 100 mV above MR1's Vdsat from -40 to 125 C (schematic runs).
 XMC1 vcn2 vcn2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- PMOS drain level: replica of ota1's M2/M4 (120/1, 120/0.5 at 9 uA, 30 fingers of 4 um) at
+* --- PMOS drain level: replica of ota1's M2/M4 (128/1, 128/0.5 at 9.6 uA, 32 fingers of 4 um) at
 *     4 of its fingers (1.2 uA, the same 0.3 uA a finger), gives vp1 ---
 * MB5: 2.4/2 from vbn, pulls 1.2 uA through the replica. 1.2 uA (not 0.6) because each phase 1
 *      connects both ota1 halves' gp (0.75 pF couplings) to vp1: at 0.6 uA the line took three
 *      to five cycles after the supply ramp to settle at ss_cold, and ota1's P booster sat
 *      saturated meanwhile (M2 nearly off).
 XMB5 vp1 vbn vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* MR4: 16/0.5, 4 fingers of 4 um: ota1's M4 at 4 of its 30 fingers.
+* MR4: 16/0.5, 4 fingers of 4 um: ota1's M4 at 4 of its 32 fingers.
 XMR4 vp1 vcp2 vbr vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* MR2: 16/1, 4 fingers of 4 um: ota1's M2 at 4 of its 30 fingers; gate from the stack's bottom: this gate is vp1.
+* MR2: 16/1, 4 fingers of 4 um: ota1's M2 at 4 of its 32 fingers; gate from the stack's bottom: this gate is vp1.
 XMR2 vbr vp1 vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * MB6: 0.5/2 from vbn, 0.25 uA out of the vcp2 generator.
 XMB6 vcp2 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -89,7 +89,7 @@ XMB12 vcp vbn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.5
 * MC4: 0.42/14 PMOS diode: vcp + Vsg(M10) puts the fold f6 about 0.4 V below vdd at tt, so that
 *      M8 works at a Vsd near its mirror's and keeps its ratio (L = 8 left 0.3 V).
 XMC4 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- vrp: a second replica of ota1's M2/M4 at one of its 30 fingers (0.3 uA), whose M2 drain
+* --- vrp: a second replica of ota1's M2/M4 at one of its 32 fingers (0.3 uA), whose M2 drain
 *     is the P booster's reference level (the level of B). Kept apart from the vp1 replica so that the kicks the
 *     booster pairs couple onto vrp never reach vp1.
 * MB14: 0.6/2 from vbn, 0.3 uA through the replica.

@@ -4,9 +4,10 @@
 *
 * Main branch (no other device in the stack, architecture "Bias of the inverters"):
 *   vdd - M2 (gate gp) - B - M4 (gate gp4) - out - M3 (gate gn3) - A - M1 (gate gn) - vss
-*   9 uA at tt: in the auto-zero phase gp sits on vp1 (a PMOS line made by a replica of M2/M4 in
-*   the bias cell) and gn is shorted to out, so M1 takes M2's current. The main branch is 1.5 times
-*   its first size (6 uA), with the first integrator's capacitors: the integrating phase's noise
+*   9.6 uA at tt: in the auto-zero phase gp sits on vp1 (a PMOS line made by a replica of M2/M4 in
+*   the bias cell) and gn is shorted to out, so M1 takes M2's current. The main branch is 1.6 times
+*   its first size (6 uA; 32 PMOS fingers, a multiple of four for the drawn cell's two mirrored
+*   halves), with the first integrator's capacitors at 1.5 times: the integrating phase's noise
 *   estimate (int1_noise) implied 88.4 dB of dynamic range at ff_hot with the first sizes, under
 *   the 89 dB that the design review asks for before drawing; the sampled OTA noise goes as
 *   1/C, so the capacitors and the current (for the same bandwidth) scale together. The bias cell
@@ -39,20 +40,20 @@
 *
 .subckt ota1 gn gp out vbn vbp vcn vcp vrn vrp vdd vss
 * --- main branch ---
-* M1: 30/1, weak inversion at 9 uA (gm/Id about 21 /V, Vdsat about 65 mV) for low Vdsat (swing)
+* M1: 32/1, weak inversion at 9.6 uA (gm/Id about 21 /V, Vdsat about 65 mV) for low Vdsat (swing)
 *     and gm; L = 1 for gm*ro about 120.
-XM1 a gn vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* M3: 30/1 cascode, same density as M1 so that the bias cell's replica (M1/M3 at 1/36 scale, the
+XM1 a gn vss vss sky130_fd_pr__nfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* M3: 32/1 cascode, same density as M1 so that the bias cell's replica (M1/M3 at 1/38 scale, the
 *     same current density) predicts A; L = 1 for intrinsic gain under the booster.
-XM3 out gn3 a vss sky130_fd_pr__nfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* M4: 120/0.5 cascode in 30 fingers of 4 um, wide and short for the lowest |Vgs| (its gate must
+XM3 out gn3 a vss sky130_fd_pr__nfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* M4: 128/0.5 cascode in 32 fingers of 4 um, wide and short for the lowest |Vgs| (its gate must
 *     stay above M12's Vdsat at ss_cold, 1.62 V) and low Vdsat; the booster supplies the gain
 *     L = 0.5 gives up. Same 4 um finger as its replicas in the bias cell (MR4, MR4P).
-XM4 out gp4 b vdd sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=30 ad=34.8 as=34.8 pd=240.58 ps=240.58
-* M2: 120/1 in 30 fingers of 4 um, deep weak inversion at 9 uA (Vdsat about 80 mV); the
+XM4 out gp4 b vdd sky130_fd_pr__pfet_01v8 W=128 L=0.5 nf=32 ad=37.12 as=37.12 pd=256.58 ps=256.58
+* M2: 128/1 in 32 fingers of 4 um, deep weak inversion at 9.6 uA (Vdsat about 80 mV); the
 *     fingers match its replicas in the bias cell (4 um fingers at 0.3 uA a finger), which set
 *     vp1 and vrp (PMOS threshold depends on finger width below about 5 um: widths kept equal).
-XM2 b gp vdd vdd sky130_fd_pr__pfet_01v8 W=120 L=1 nf=30 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM2 b gp vdd vdd sky130_fd_pr__pfet_01v8 W=128 L=1 nf=32 ad=37.12 as=37.12 pd=256.58 ps=256.58
 * --- N booster (pair M5/M5R, tail M13, sink M7, level shift M9, load M11) ---
 * M5, M5R: 8/0.5, 2 fingers of 4 um each, 0.5 uA a side at balance: weak inversion (gm about
 *     14 uS), L = 0.5 for a low |Vgs| (the tail must stay 0.3 V or more below vdd at ss_cold,

@@ -19,8 +19,8 @@ import klayout.db as db
 # ---- device sizes, the one place they are set: W (um, all fingers), L (um), fingers ------------
 # They must equal cells/ota1.spice (LVS compares W and L within 1% after merging parallel fingers).
 OTA1 = {
-    "M1": (20, 1, 1), "M3": (20, 1, 1),          # main NMOS and its cascode: one 20 um finger each
-    "M2": (80, 1, 20), "M4": (80, 0.5, 20),      # main PMOS and its cascode: 20 fingers of 4 um
+    "M1": (32, 1, 2), "M3": (32, 1, 2),          # main NMOS and its cascode: two 16 um fingers each
+    "M2": (128, 1, 32), "M4": (128, 0.5, 32),    # main PMOS and its cascode: 32 fingers of 4 um
     "M5": (8, 0.5, 2), "M5R": (8, 0.5, 2),       # N booster's PMOS pair (own n-well on tn)
     "M13": (16, 1, 4), "M11": (8, 1, 2),         # N booster's tail and load (vbp mirror)
     "M7": (2.1, 2, 1), "M9": (2, 0.5, 1),        # N booster's fold sink and level shift
