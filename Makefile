@@ -4,13 +4,34 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 
-.PHONY: test demo plots layout layout-plot sim-% clean
+.PHONY: test unit solver-check demo plots layout layout-plot sim-% clean
 
-# The acceptance check: signoff, whole, on each configuration in signoff/. Only a last line
-# SIGNOFF PASS is a sign-off; SIGNOFF OPEN means all that failed is on signoff/pending. The
-# drawn cells' GDS is built first: the configurations simulate their extracted netlists.
-test: layout
+# The acceptance check: the tests of the project's own measurement code (tools/, tests/), then
+# signoff, whole, on each configuration in signoff/. Only a last line SIGNOFF PASS is a sign-off;
+# SIGNOFF OPEN means all that failed is on signoff/pending. The drawn cells' GDS is built first:
+# the configurations simulate their extracted netlists.
+test: unit layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# The tests of the project's own measurement code (pytest).
+unit: $(VENV)/.ok
+	$(PY) -m pytest -q tests
+
+# The solver check (design review, finding R13): conv_tt at the benches' settings, then again at
+# reltol 1e-4 with steps of at most 2 ns, and the two decision records compared by
+# tools/decisions.py (decisions against the sign of the adder's output outside +/-2 mV, and the
+# first cycle where the runs decide differently). Prints both run times. About an hour of one core.
+SOLVER := build/solver
+solver-check: $(VENV)/.ok layout
+	@mkdir -p $(SOLVER)
+	sed -e 's|^\.include |.include ../../benches/|' -e 's|^\.options klu$$|.options klu reltol=1e-4|' \
+	    -e 's|^\.tran 10n 351u 0 20n uic$$|.tran 10n 351u 0 2n uic|' benches/conv_tt.sp > $(SOLVER)/conv_tt_fine.sp
+	grep -q 'reltol=1e-4' $(SOLVER)/conv_tt_fine.sp && grep -q '351u 0 2n' $(SOLVER)/conv_tt_fine.sp
+	printf 'include = "signoff/metermodulator.toml"\n[[bench]]\nname = "conv_tt_fine"\ndeck = "$(SOLVER)/conv_tt_fine.sp"\n' > $(SOLVER)/fine.toml
+	t0=$$(date +%s); signoff sim signoff/metermodulator.toml conv_tt --corner tt --out $(SOLVER)/default; \
+	t1=$$(date +%s); signoff sim $(SOLVER)/fine.toml conv_tt_fine --corner tt --out $(SOLVER)/fine; \
+	t2=$$(date +%s); echo "run time: benches' settings $$((t1 - t0)) s, reltol 1e-4 and 2 ns steps $$((t2 - t1)) s"
+	$(PY) tools/decisions.py $(SOLVER)/default/spec/conv_tt/tt/decisions.txt $(SOLVER)/fine/spec/conv_tt_fine/tt/decisions.txt
 
 # The transistor modulator at tt on a default DC input (+0.3 FS): prints the bitstream mean and
 # writes build/demo/demo.png with y1, y2 and the bitstream.
@@ -48,7 +69,7 @@ sim-%:
 
 $(VENV)/.ok:
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy matplotlib
+	$(VENV)/bin/pip install --quiet numpy matplotlib pytest
 	touch $@
 
 clean:

@@ -8,18 +8,27 @@ metermodulator: conversion of +0.3 full scale, with the integrators' headroom
 .include modulator_rig.inc
 * clock: 2 ns edges, 1 MHz
 Vck ckn 0 PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-.save v(bs) v(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save v(bs) v(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.pc) v(xdut.sp) v(xdut.sn)
+* KLU: the same solution as the default sparse solver, faster on this circuit (transient only)
+.options klu
 .tran 10n 251u 0 20n uic
-.meas tran bs_avg  avg v(bs)  from=50u to=250u
-.meas tran vdd_avg avg v(vdd) from=50u to=250u
-.meas tran bs_mean    param='2*bs_avg/vdd_avg - 1'
-.meas tran mean_error param='abs(bs_mean - x)'
-.meas tran y1p_lo min v(xdut.y1p) from=50u to=250u
-.meas tran y1p_hi max v(xdut.y1p) from=50u to=250u
-.meas tran y1n_lo min v(xdut.y1n) from=50u to=250u
-.meas tran y1n_hi max v(xdut.y1n) from=50u to=250u
-.meas tran y2p_lo min v(xdut.y2p) from=50u to=250u
-.meas tran y2p_hi max v(xdut.y2p) from=50u to=250u
-.meas tran y2n_lo min v(xdut.y2n) from=50u to=250u
-.meas tran y2n_hi max v(xdut.y2n) from=50u to=250u
-.meas tran headroom_v param='min(min(min(y1p_lo, vdd_avg-y1p_hi), min(y1n_lo, vdd_avg-y1n_hi)), min(min(y2p_lo, vdd_avg-y2p_hi), min(y2n_lo, vdd_avg-y2n_hi)))'
+.control
+run
+let win_from = 50e-6
+let win_to = 250e-6
+meas tran bs_avg  avg v(bs)  from=50u to=250u
+meas tran vdd_avg avg v(vdd) from=50u to=250u
+meas tran y1p_lo min v(xdut.y1p) from=50u to=250u
+meas tran y1p_hi max v(xdut.y1p) from=50u to=250u
+meas tran y1n_lo min v(xdut.y1n) from=50u to=250u
+meas tran y1n_hi max v(xdut.y1n) from=50u to=250u
+meas tran y2p_lo min v(xdut.y2p) from=50u to=250u
+meas tran y2p_hi max v(xdut.y2p) from=50u to=250u
+meas tran y2n_lo min v(xdut.y2n) from=50u to=250u
+meas tran y2n_hi max v(xdut.y2n) from=50u to=250u
+let bs_mean = 2*bs_avg/vdd_avg - 1
+let mean_error = abs(bs_mean - 0.3)
+let headroom_v = min(min(min(y1p_lo, vdd_avg-y1p_hi), min(y1n_lo, vdd_avg-y1n_hi)), min(min(y2p_lo, vdd_avg-y2p_hi), min(y2n_lo, vdd_avg-y2n_hi)))
+print bs_mean mean_error headroom_v
+.include decision_record.inc
+.endc

@@ -5,15 +5,26 @@ metermodulator: conversion of -0.5 full scale at the typical corner, with its po
 *   waveform is the mean of the bits, less the difference of its rise and fall times).
 * power_uw: average power drawn over the same window from the supply (which also feeds the bias
 *   source), the two references and vcm; the input sources are not counted.
+* The run also writes decisions.txt, the record of the window's decisions (the solver check,
+* `make solver-check`, compares two such records).
 .param x = -0.5
 .include modulator_rig.inc
 * clock: 2 ns edges, 1 MHz
 Vck ckn 0 PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-.save v(bs) v(vdd) i(Vdd) v(vrp_s) i(Vrp) v(vrn_s) i(Vrn) v(vcm_s) i(Vcm)
+.save v(bs) v(vdd) i(Vdd) v(vrp_s) i(Vrp) v(vrn_s) i(Vrn) v(vcm_s) i(Vcm) v(xdut.pc) v(xdut.sp) v(xdut.sn)
+* KLU: the same solution as the default sparse solver, faster on this circuit (transient only)
+.options klu
 .tran 10n 351u 0 20n uic
-.meas tran bs_avg  avg v(bs)  from=50u to=350u
-.meas tran vdd_avg avg v(vdd) from=50u to=350u
-.meas tran p_w avg par('-(v(vdd)*i(Vdd) + v(vrp_s)*i(Vrp) + v(vrn_s)*i(Vrn) + v(vcm_s)*i(Vcm))') from=50u to=350u
-.meas tran bs_mean    param='2*bs_avg/vdd_avg - 1'
-.meas tran mean_error param='abs(bs_mean - x)'
-.meas tran power_uw   param='p_w*1e6'
+.control
+run
+let win_from = 50e-6
+let win_to = 350e-6
+meas tran bs_avg  avg v(bs)  from=50u to=350u
+meas tran vdd_avg avg v(vdd) from=50u to=350u
+meas tran p_w avg par('-(v(vdd)*i(Vdd) + v(vrp_s)*i(Vrp) + v(vrn_s)*i(Vrn) + v(vcm_s)*i(Vcm))') from=50u to=350u
+let bs_mean = 2*bs_avg/vdd_avg - 1
+let mean_error = abs(bs_mean - (-0.5))
+let power_uw = p_w*1e6
+print bs_mean mean_error power_uw
+.include decision_record.inc
+.endc
