@@ -1,9 +1,11 @@
 * clkgen: the modulator's clock phases from the 1 MHz clock, transistor level.
-* Ports: clk p1 p1b p1d p1db p1a p1ab p2 p2b p2d p2db pc vdd vss
+* Ports: clk p1 p1b p1d p1db p1a p1ab p2 p2b p2d p2db p2h p2hb pc vdd vss
 *   clk   1 MHz, high = phase 1
 *   p1 p2 the non-overlapping phases; p1d p2d the same, falling later (bottom-plate sampling);
-*         p1a late phase 1 (the adder's reset); pc the comparator's evaluate phase.
-*         Every phase swings rail to rail and comes with its complement (suffix b).
+*         p1a late phase 1 (the adder's reset); pc the comparator's evaluate phase;
+*         p2h phase 2 held through the comparator's decision (the adder's Ca1-to-y1 and
+*         vcm-to-Ca2 switches: design review, finding R12).
+*         Every phase swings rail to rail and, but for pc, comes with its complement (suffix b).
 *
 * Operation. Two NOR gates cross-coupled through delayed copies of the delayed phases:
 * n1 = nor(ckb, f2) rises only once p2d has fallen and f2 (p2d through the feedback delay)
@@ -19,17 +21,20 @@
 * and falls when t1 rises through about 0.5 V (ty, after a low-threshold inverter), so the comparator evaluates for the first 20 to 40 ns of phase 1 and
 * is back in reset (its SR latch holding d) before p1a resets the adder's nodes, its inputs: a
 * reset of the inputs while the StrongARM still evaluated overwrote some decisions in the
-* running loop. p1a = nor(a1, dl) rises at least 20 ns after pc and some 10 ns after pc falls
-* (from t1 at 0.5 V to dl: t1's rise to XL2's threshold, then XL2 to XL4), and falls through a1 with p1, before p1d.
+* running loop. p1a = nor(a1, dl) rises at least 20 ns after pc and 7 to 15 ns after pc falls
+* (from t1 at 0.5 V to dl: t1's rise to XL2's threshold, then XL2 to XL4), and falls through a1
+* with p1, before p1d. p2h (below) falls between pc's fall and p1a's rise.
 * Delays come from channel length: a long-channel inverter driving the gate of the next long
 * one is slow (its current goes as W/L, its load as W*L), so no resistor is used.
 * Loads assumed: 150 fF on each of p1 p1b p1d p1db p2 p2b p2d p2db (about 12 bootstrapped-switch
-* clock inputs and a few switch gates), 100 fF on p1a and p1ab, 30 fF on pc; those wires are
+* clock inputs and a few switch gates), 100 fF on p1a and p1ab, 70 fF on p2h and p2hb (four
+* switch clock inputs), 30 fF on pc; those wires are
 * counted in the loads. Internal nets are local (a few um) and carry no wire estimate, except
 * the feedback nets, which run from the output drivers back to the NOR gates.
-* Internal nodes keep the names used here (n1 n2 a1 a2 f1 f2 pe t1 ty dl): benches reach them.
+* Internal nodes keep the names used here (n1 n2 a1 a2 f1 f2 pe t1 ty dl pcl hn): benches reach
+* them.
 
-.subckt clkgen clk p1 p1b p1d p1db p1a p1ab p2 p2b p2d p2db pc vdd vss
+.subckt clkgen clk p1 p1b p1d p1db p1a p1ab p2 p2b p2d p2db p2h p2hb pc vdd vss
 * clock input: minimum nfet, pfet twice as wide for equal edges; loads clk with about 2 fF
 XI0n ckb clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI0p ckb clk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -159,9 +164,11 @@ XL0p t0 pe vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.243
 * delay, long stage: L 12 um into the next long gate, about 30 ns at tt; t1 ends pc's pulse
 XL1n t1 t0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL1p t1 t0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=12 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* p1a delay, second stage: L 4 um, about 8 ns at tt; with L1, p1a rises 28 ns or more after pc at the fast corners (limit 20)
-XL2n t2 t1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL2p t2 t1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* p1a delay, second stage: L 6 um, so that p2h fits between pc's fall and p1a's rise (L 4 um left
+* 4 to 8 ns from pc's fall to p1a, L 6 um leaves 7 to 15 ns: clkgen_t, five corners); with L1,
+* p1a rises 39 ns or more after pc (limit 20), and 5.4 ns or more after p2h falls (limit 2)
+XL2n t2 t1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL2p t2 t1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=6 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * restores the slow edge: minimum
 XL3n t3 t2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XL3p t3 t2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -185,4 +192,37 @@ XM3p p1a r1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 
 * p1ab driver: as p1a's
 XM4n p1ab s1 vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XM4p p1ab s1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* --- p2h: phase 2, held through the comparator's decision
+* p2h = not (ty and pcl): high when ty is low (from some ns before p2 rises, when t1 has fallen
+* through about 0.5 V, until pc's pulse ends) or while pc is still high. pcl is "pc has fallen":
+* pc through a low-threshold inverter and a delay of two long-channel stages, so p2h can only
+* fall after pc has fallen (by cause, not by matched delays): p2h leaves 90% 1.4 to 3.9 ns
+* after pc reaches 10% (clkgen_t, five corners); p1a
+* waits for XL2 (L 6 um), so p2h is low before p1a rises.
+* pcx = not pc with a low threshold (nfet 1 um against a minimum pfet: trips near 0.5 V), so
+* that it rises only once pc is well down; its gate adds about 2 fF to pc
+XH1n pcx pc vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH1p pcx pc vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* delay, first stage: L 2 um into the next L 2 um gate; with the second stage about 1.5 ns at tt
+* (L 1 um gave 0.8 ns, too little for p2h to stay above 90% until pc is at 10%)
+XH2n pd1 pcx vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH2p pd1 pcx vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* delay, second stage: L 2 um, restores the polarity: pcl, pc fallen and delayed
+XH3n pcl pd1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH3p pcl pd1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hn = nand(ty, pcl), p2h's level; series nfets 0.84 um (twice minimum), parallel pfets 0.84 um
+XH4na hn ty hnm vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH4nb hnm pcl vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH4pa hn ty vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XH4pb hn pcl vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hb = not hn, for p2h's driver: minimum
+XH5n hb hn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XH5p hb hn vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* p2h driver: 0.6/1.2 um as p1a's, edges near 1 ns into its 70 fF at tt (four switch clock inputs)
+XH6n p2h hb vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XH6p p2h hb vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* p2hb driver: as p2h's; driven from hn, it rises one gate before p2h falls, so the switches'
+* gate discharge (on ckb) leads
+XH7n p2hb hn vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XH7p p2hb hn vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends clkgen
