@@ -1,15 +1,7 @@
-* The adder with the ten bootstrapped switches that the top places for it, and the comparator on
-* its nodes: the load of the integrators in the loop benches (the top, cells/metermodulator.spice,
-* holds the same instances). The including deck drives the phase lines and pc.
-Xadd  y1p y1n y2p y2n vcm sp sn l1p l1n l2p l2n vdd 0 adder
-Xsrp  vcm sp  p1a p1ab vdd 0 bootsw
-Xsrn  vcm sn  p1a p1ab vdd 0 bootsw
-Xl1cp vcm l1p p1a p1ab vdd 0 bootsw
-Xl1cn vcm l1n p1a p1ab vdd 0 bootsw
-Xl2yp y2n l2p p1a p1ab vdd 0 bootsw
-Xl2yn y2p l2n p1a p1ab vdd 0 bootsw
-Xl1yp y1p l1p p2 p2b vdd 0 bootsw
-Xl1yn y1n l1n p2 p2b vdd 0 bootsw
-Xl2cp vcm l2p p2 p2b vdd 0 bootsw
-Xl2cn vcm l2n p2 p2b vdd 0 bootsw
+* The adder with its ten bootstrapped switches (cells/addnet.spice, the cell that the top places)
+* and the comparator on its nodes: the load of the integrators in the loop benches. The
+* including deck drives the phase lines p1a p1ab p2h p2hb and pc. Its inner nodes are
+* xadd.l1p, xadd.xl1yp.g and so on.
+.include ../cells/addnet.spice
+Xadd  y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd 0 addnet
 Xcomp sp sn pc dq dqb vdd 0 comp

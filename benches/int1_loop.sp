@@ -39,6 +39,8 @@ Vp2   p2   0 {vdd}
 Vp2b  p2b  0 0
 Vp2d  p2d  0 {vdd}
 Vp2db p2db 0 0
+Vp2h  p2h  0 {vdd}
+Vp2hb p2hb 0 0
 Vpc   pc   0 0
 Vd    d    0 {vdd}
 Vdb   db   0 0
@@ -102,14 +104,14 @@ Vk10 k10 xint2.xcrp.bb {vdd}
 Rk10 k10 xint2.xcrp.bt 10Meg
 Vk11 k11 xint2.xcrn.bb {vdd}
 Rk11 k11 xint2.xcrn.bt 10Meg
-Vk12 k12 xl1yp.bb {vdd}
-Rk12 k12 xl1yp.bt 10Meg
-Vk13 k13 xl1yn.bb {vdd}
-Rk13 k13 xl1yn.bt 10Meg
-Vk14 k14 xl2cp.bb {vdd}
-Rk14 k14 xl2cp.bt 10Meg
-Vk15 k15 xl2cn.bb {vdd}
-Rk15 k15 xl2cn.bt 10Meg
+Vk12 k12 xadd.xl1yp.bb {vdd}
+Rk12 k12 xadd.xl1yp.bt 10Meg
+Vk13 k13 xadd.xl1yn.bb {vdd}
+Rk13 k13 xadd.xl1yn.bt 10Meg
+Vk14 k14 xadd.xl2cp.bb {vdd}
+Rk14 k14 xadd.xl2cp.bt 10Meg
+Vk15 k15 xadd.xl2cn.bb {vdd}
+Rk15 k15 xadd.xl2cn.bt 10Meg
 .control
 op
 let drive = unitvec(15)
@@ -124,10 +126,10 @@ let drive[7] = v(xint2.xxrp.g)-v(vcm)
 let drive[8] = v(xint2.xxrn.g)-v(vcm)
 let drive[9] = v(xint2.xcrp.g)-v(vcm)
 let drive[10] = v(xint2.xcrn.g)-v(vcm)
-let drive[11] = v(xl1yp.g)-v(y1p)
-let drive[12] = v(xl1yn.g)-v(y1n)
-let drive[13] = v(xl2cp.g)-v(vcm)
-let drive[14] = v(xl2cn.g)-v(vcm)
+let drive[11] = v(xadd.xl1yp.g)-v(y1p)
+let drive[12] = v(xadd.xl1yn.g)-v(y1n)
+let drive[13] = v(xadd.xl2cp.g)-v(vcm)
+let drive[14] = v(xadd.xl2cn.g)-v(vcm)
 let boot_drive = vecmin(drive)
 let boot_drive_min = boot_drive/v(vdd)
 let out_p_v = v(outp)

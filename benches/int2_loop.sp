@@ -27,6 +27,8 @@ Vp2   p2   0 0
 Vp2b  p2b  0 {vdd}
 Vp2d  p2d  0 0
 Vp2db p2db 0 {vdd}
+Vp2h  p2h  0 0
+Vp2hb p2hb 0 {vdd}
 Vpc   pc   0 0
 Xbias ibias vp1 vp2 vbn vbp vcn vcp vrn vrp vcn2 vcp2 vdd 0 bias
 * ---- int2's instances, with the probes between each ota2 and its output net
@@ -75,18 +77,18 @@ Vk5  k5  xcsp.bb {vdd}
 Rk5  k5  xcsp.bt 10Meg
 Vk6  k6  xcsn.bb {vdd}
 Rk6  k6  xcsn.bt 10Meg
-Vk7  k7  xsrp.bb {vdd}
-Rk7  k7  xsrp.bt 10Meg
-Vk8  k8  xsrn.bb {vdd}
-Rk8  k8  xsrn.bt 10Meg
-Vk9  k9  xl1cp.bb {vdd}
-Rk9  k9  xl1cp.bt 10Meg
-Vk10 k10 xl1cn.bb {vdd}
-Rk10 k10 xl1cn.bt 10Meg
-Vk11 k11 xl2yp.bb {vdd}
-Rk11 k11 xl2yp.bt 10Meg
-Vk12 k12 xl2yn.bb {vdd}
-Rk12 k12 xl2yn.bt 10Meg
+Vk7  k7  xadd.xsrp.bb {vdd}
+Rk7  k7  xadd.xsrp.bt 10Meg
+Vk8  k8  xadd.xsrn.bb {vdd}
+Rk8  k8  xadd.xsrn.bt 10Meg
+Vk9  k9  xadd.xl1cp.bb {vdd}
+Rk9  k9  xadd.xl1cp.bt 10Meg
+Vk10 k10 xadd.xl1cn.bb {vdd}
+Rk10 k10 xadd.xl1cn.bt 10Meg
+Vk11 k11 xadd.xl2yp.bb {vdd}
+Rk11 k11 xadd.xl2yp.bt 10Meg
+Vk12 k12 xadd.xl2yn.bb {vdd}
+Rk12 k12 xadd.xl2yn.bt 10Meg
 .control
 op
 let drive = unitvec(12)
@@ -96,12 +98,12 @@ let drive[2] = v(xop.g)-v(out2p)
 let drive[3] = v(xon.g)-v(out2n)
 let drive[4] = v(xcsp.g)-v(out2p)
 let drive[5] = v(xcsn.g)-v(out2n)
-let drive[6] = v(xsrp.g)-v(vcm)
-let drive[7] = v(xsrn.g)-v(vcm)
-let drive[8] = v(xl1cp.g)-v(vcm)
-let drive[9] = v(xl1cn.g)-v(vcm)
-let drive[10] = v(xl2yp.g)-v(y2n)
-let drive[11] = v(xl2yn.g)-v(y2p)
+let drive[6] = v(xadd.xsrp.g)-v(vcm)
+let drive[7] = v(xadd.xsrn.g)-v(vcm)
+let drive[8] = v(xadd.xl1cp.g)-v(vcm)
+let drive[9] = v(xadd.xl1cn.g)-v(vcm)
+let drive[10] = v(xadd.xl2yp.g)-v(y2n)
+let drive[11] = v(xadd.xl2yn.g)-v(y2p)
 let boot_drive = vecmin(drive)
 let boot_drive_min = boot_drive/v(vdd)
 let out_p_v = v(out2p)

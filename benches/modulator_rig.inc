@@ -12,6 +12,7 @@
 * - bs drives the input of a kit inverter, the load of the digital filter that follows.
 .include ../cells/int1.spice
 .include ../cells/int2.spice
+.include ../cells/addnet.spice
 .include ../cells/metermodulator.spice
 .param tramp = 2u
 Vdd   vdd   0 PWL(0 0 {tramp} {vdd})

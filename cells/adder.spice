@@ -1,22 +1,24 @@
-* adder: the passive charge-sharing adder's capacitors, both sides. Capacitors only: the top
-* level places its bootstrapped switches.
+* adder: the passive charge-sharing adder's capacitors, both sides. Capacitors only: its parent,
+* addnet (cells/addnet.spice), places its ten bootstrapped switches.
 * Ports: y1p y1n y2p y2n vcm sp sn l1p l1n l2p l2n vdd vss
 *   y1p y1n y2p y2n vcm  the lines that the adder's switches take; here their wire loads only
 *   sp sn    summing nodes, the comparator inputs (inp = sp, inn = sn)
 *   l1p l1n  Ca1 bottom plates (y1 path);  l2p l2n  Ca2 bottom plates (y2 path)
-* Bootstrapped switches the top must place (bootsw in out ck ckb):
+* Bootstrapped switches that addnet places (bootsw in out ck ckb):
 *   vcm  sp   p1a p1ab      s reset
 *   vcm  sn   p1a p1ab
 *   vcm  l1p  p1a p1ab      Ca1 plate to vcm
 *   vcm  l1n  p1a p1ab
 *   y2n  l2p  p1a p1ab      Ca2 tracks y2, CROSSED: the p side takes y2n
 *   y2p  l2n  p1a p1ab
-*   y1p  l1p  p2  p2b       Ca1 tracks y1, same side
-*   y1n  l1n  p2  p2b
-*   vcm  l2p  p2  p2b       Ca2 plate to vcm
-*   vcm  l2n  p2  p2b
-* At the end of phase 2: sp - sn = (Ca1 (y1p - y1n) + Ca2 (y2p - y2n)) / (Ca1 + Ca2 + Cpar),
-* frozen when p2 falls; the comparator decides on it when pc rises.
+*   y1p  l1p  p2h p2hb      Ca1 tracks y1, same side
+*   y1n  l1n  p2h p2hb
+*   vcm  l2p  p2h p2hb      Ca2 plate to vcm
+*   vcm  l2n  p2h p2hb
+* p2h is phase 2 held until the comparator has decided (it falls after pc, before p1a), so the
+* plates stay driven while the comparator decides and s keeps its 0.35 pF (design review,
+* finding R12). At the decision: sp - sn = (Ca1 (y1p - y1n) + Ca2 (y2p - y2n)) / (Ca1 + Ca2 +
+* Cpar), with y1 held from the end of phase 2 and y2 from the end of phase 1 before it.
 * Ca2/Ca1 = 2.5 (a2 c2 / a1 = 1/2 with c2 = 1/5). MIM: C = 2 fF/um^2 (W + 0.15)(L + 0.15).
 
 .subckt adder y1p y1n y2p y2n vcm sp sn l1p l1n l2p l2n vdd vss

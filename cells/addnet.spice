@@ -1,0 +1,37 @@
+* addnet: the passive charge-sharing adder with its ten bootstrapped switches, both sides.
+* Instances only (the adder's capacitor cell and ten bootsw), so that the top, the loop benches'
+* adder load and the adder's own bench all use this one wiring.
+* Ports: y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss
+*   y1p y1n  the first integrator's outputs (held on Ci1 in phase 1)
+*   y2p y2n  the second integrator's outputs (valid at the end of phase 1)
+*   vcm      VDD/2
+*   sp sn    summing nodes, the comparator's inputs (inp = sp, inn = sn)
+*   p1a      late phase 1: s reset to vcm, Ca1's plate to vcm, Ca2's plate to y2 (crossed)
+*   p2h      phase 2, held through the comparator's decision: Ca1's plate to y1, Ca2's to vcm
+* Each switch node sits mid-rail (y1, y2 and vcm between about 0.6 V and VDD - 0.6 V), so each
+* switch is a bootstrapped switch (design review, finding R10).
+* y2 enters crossed: the p side's Ca2 tracks y2n, since the second integrator is non-inverting
+* and the adder subtracts the plate that it resets (design review, finding R1).
+* Ca1 stays on y1 and Ca2 on vcm from phase 2 until after the comparator has decided (p2h falls
+* only after pc has fallen, and before p1a rises), so s keeps its 0.35 pF to driven plates while
+* the comparator decides, never its parasitics alone (design review, finding R12).
+* At the decision: sp - sn = (Ca1 (y1p - y1n) + Ca2 (y2p - y2n)) / (Ca1 + Ca2 + Cpar).
+* Internal nodes l1p l1n l2p l2n (the plates) and the switch instances keep these names:
+* benches reach them (for example xadd.xl1yp.g).
+
+.subckt addnet y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss
+* the capacitors: Ca1 0.1 pF and Ca2 0.25 pF a side, with their parasitics and wires
+Xcap  y1p y1n y2p y2n vcm sp sn l1p l1n l2p l2n vdd vss adder
+* late phase 1 (p1a): s reset, Ca1's plate to vcm, Ca2's plate to y2, crossed
+Xsrp  vcm  sp   p1a p1ab vdd vss bootsw
+Xsrn  vcm  sn   p1a p1ab vdd vss bootsw
+Xl1cp vcm  l1p  p1a p1ab vdd vss bootsw
+Xl1cn vcm  l1n  p1a p1ab vdd vss bootsw
+Xl2yp y2n  l2p  p1a p1ab vdd vss bootsw
+Xl2yn y2p  l2n  p1a p1ab vdd vss bootsw
+* phase 2 held through the decision (p2h): Ca1's plate to y1, same side; Ca2's plate to vcm
+Xl1yp y1p  l1p  p2h p2hb vdd vss bootsw
+Xl1yn y1n  l1n  p2h p2hb vdd vss bootsw
+Xl2cp vcm  l2p  p2h p2hb vdd vss bootsw
+Xl2cn vcm  l2n  p2h p2hb vdd vss bootsw
+.ends addnet

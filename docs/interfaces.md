@@ -19,10 +19,16 @@ and, but for pc, comes with its complement (suffix b).
 |---|---|---|
 | p1 | phase 1 | never overlaps p2 or p2d; gap 5 to 30 ns |
 | p1d | phase 1, falling later | falls 2 ns or more after p1 (bottom-plate sampling) |
-| p1a | late phase 1 | rises 20 ns or more after pc rises and after pc has fallen, falls with or before p1d |
+| p1a | late phase 1 | rises 20 ns or more after pc rises, and 2 ns or more after pc and p2h have fallen; falls with or before p1d |
 | p2 | phase 2 | never overlaps p1 or p1d |
 | p2d | phase 2, falling later | falls 2 ns or more after p2 |
-| pc | comparator evaluates, a pulse at the start of phase 1 | rises after p2d falls, falls 2 ns or more before p1a rises (the comparator is in reset whenever its inputs are reset or move); the one phase without a complement |
+| p2h | phase 2, held through the comparator's decision: the adder's Ca1 on y1 and Ca2 on vcm | rises 2 ns or more after p1a falls (it may rise some ns before p2, never in late phase 1), fully on for at least 400 ns before p2 falls; stays fully on (above 90% of VDD) until pc has fallen to 10% of VDD (0.5 ns or more), and falls 2 ns or more before p1a rises (design review, finding R12) |
+| pc | comparator evaluates, a pulse at the start of phase 1 | rises after p2d falls, falls before p2h does and 2 ns or more before p1a rises (the comparator is in reset whenever its inputs are reset, move or float on their parasitics alone); the one phase without a complement |
+
+Sequence at the start of phase 1: p2 and p2d fall, p1 rises, pc rises (the comparator decides on
+s, whose plates p2h still holds on y1 and vcm), pc falls, p2h falls (the adder's plates are
+released), p1a rises (s reset, Ca2 to y2). The rows clk_pc_before_p2h, clk_p2h_before_p1a,
+clk_p1a_before_p2h, clk_p2h_in_p2 and clk_pc_before_p1a (clkgen_t) hold this order.
 
 ## Ports
 
@@ -31,9 +37,10 @@ and, but for pc, comes with its complement (suffix b).
 | bias | ibias vp1 vp2 vbn vbp vcn vcp vrn vrp vcn2 vcp2 vdd vss |
 | ota1 | gn gp out vbn vbp vcn vcp vrn vrp vdd vss |
 | ota2 | gn gp out vcn2 vcp2 vdd vss |
-| clkgen | clk p1 p1b p1d p1db p1a p1ab p2 p2b p2d p2db pc vdd vss |
+| clkgen | clk p1 p1b p1d p1db p1a p1ab p2 p2b p2d p2db p2h p2hb pc vdd vss |
 | comp | inp inn pc d db vdd vss |
 | bootsw | in out ck ckb vdd vss |
+| addnet | y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss (the adder's capacitor cell and its ten bootstrapped switches; y2 crossed) |
 | int1sw, int2sw, adder | see the header of each file |
 | int1 | vinp vinn vrefp vrefn vcm d db y1p y1n vp1 vbn vbp vcn vcp vrn vrp p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
 | int2 | y1p y1n vcm y2p y2n vp2 vcn2 vcp2 p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
