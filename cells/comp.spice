@@ -1,8 +1,8 @@
 * comp: single-bit quantizer, a StrongARM latch followed by an SR latch (the reference
 * design's section 4.1.3, its Figure 12).
 * Ports: inp inn pc d db vdd vss
-*   inp, inn  the adder's nodes (about 0.35 pF each, undriven while the comparator decides),
-*             common mode VDD/2 (0.81 to 0.99 V)
+*   inp, inn  the adder's nodes (about 0.35 pF each: Ca1 and Ca2, whose other plates stay
+*             driven, on y1 and vcm, until pc has fallen), common mode about VDD/2
 *   pc        high = evaluate, low = reset (StrongARM outputs to vdd; the SR latch holds)
 *   d, db     the decision: d high when inp > inn at pc's rising edge, held until the next
 *             decision; each drives the DAC gating logic (about 20 fF)
@@ -16,9 +16,10 @@
 * current.
 * Kickback: the inputs see p, q and the tail swing through X1's and X2's gate-drain and
 * gate-source capacitance only; the pair is kept small for that reason (about 4 fF of gate
-* area capacitance each, an estimate, against the adder's 0.35 pF). comp_t measures the step:
-* about 5 mV on each input, under 1 mV between them, at tt; it comes after the decision and
-* before p1a resets the adder's node.
+* area capacitance each, an estimate, against the adder's 0.35 pF). comp_t, on the adder network
+* with the loop's phases, reads at most 5.4 mV on sp and 1.8 mV on sp - sn at tt (3.3 and 0.86 mV
+* at ss_cold), from pc's rise until the adder's plates are released; the differential part
+* comes with regeneration, after the decision.
 * Internal nodes x, y (StrongARM outputs), xb, yb (their inverses), p, q (input-pair drains)
 * and tl (tail) keep these names: benches reach them.
 
