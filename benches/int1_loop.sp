@@ -26,10 +26,10 @@ let drive[7] = v(xint2.xxrp.g)-v(vcm)
 let drive[8] = v(xint2.xxrn.g)-v(vcm)
 let drive[9] = v(xint2.xcrp.g)-v(vcm)
 let drive[10] = v(xint2.xcrn.g)-v(vcm)
-let drive[11] = v(xl1yp.g)-v(y1p)
-let drive[12] = v(xl1yn.g)-v(y1n)
-let drive[13] = v(xl2cp.g)-v(vcm)
-let drive[14] = v(xl2cn.g)-v(vcm)
+let drive[11] = v(xadd.xl1yp.g)-v(y1p)
+let drive[12] = v(xadd.xl1yn.g)-v(y1n)
+let drive[13] = v(xadd.xl2cp.g)-v(vcm)
+let drive[14] = v(xadd.xl2cn.g)-v(vcm)
 let boot_drive = vecmin(drive)
 let boot_drive_min = boot_drive/v(vdd)
 let out_p_v = v(outp)

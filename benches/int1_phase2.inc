@@ -36,6 +36,8 @@ Vp2   p2   0 {vdd}
 Vp2b  p2b  0 0
 Vp2d  p2d  0 {vdd}
 Vp2db p2db 0 0
+Vp2h  p2h  0 {vdd}
+Vp2hb p2hb 0 0
 Vpc   pc   0 0
 Vd    d    0 {vdd}
 Vdb   db   0 0
@@ -85,11 +87,11 @@ Vk10 k10 xint2.xcrp.bb {vdd}
 Rk10 k10 xint2.xcrp.bt 10Meg noisy=0
 Vk11 k11 xint2.xcrn.bb {vdd}
 Rk11 k11 xint2.xcrn.bt 10Meg noisy=0
-Vk12 k12 xl1yp.bb {vdd}
-Rk12 k12 xl1yp.bt 10Meg noisy=0
-Vk13 k13 xl1yn.bb {vdd}
-Rk13 k13 xl1yn.bt 10Meg noisy=0
-Vk14 k14 xl2cp.bb {vdd}
-Rk14 k14 xl2cp.bt 10Meg noisy=0
-Vk15 k15 xl2cn.bb {vdd}
-Rk15 k15 xl2cn.bt 10Meg noisy=0
+Vk12 k12 xadd.xl1yp.bb {vdd}
+Rk12 k12 xadd.xl1yp.bt 10Meg noisy=0
+Vk13 k13 xadd.xl1yn.bb {vdd}
+Rk13 k13 xadd.xl1yn.bt 10Meg noisy=0
+Vk14 k14 xadd.xl2cp.bb {vdd}
+Rk14 k14 xadd.xl2cp.bt 10Meg noisy=0
+Vk15 k15 xadd.xl2cn.bb {vdd}
+Rk15 k15 xadd.xl2cn.bt 10Meg noisy=0
