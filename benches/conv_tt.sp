@@ -11,7 +11,7 @@ metermodulator: conversion of -0.5 full scale at the typical corner, with its po
 .include modulator_rig.inc
 * clock: 2 ns edges, 1 MHz
 Vck ckn 0 PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u)
-.save v(bs) v(vdd) i(Vdd) v(vrp_s) i(Vrp) v(vrn_s) i(Vrn) v(vcm_s) i(Vcm) v(xdut.pc) v(xdut.sp) v(xdut.sn)
+.save v(bs) v(vdd) i(Vdd) v(vrp_s) i(Vrp) v(vrn_s) i(Vrn) v(vcm_s) i(Vcm) v(xdut.pc) v(xdut.sp) v(xdut.sn) v(xdut.xcomp.x) v(xdut.xcomp.y)
 * KLU: the same solution as the default sparse solver, faster on this circuit (transient only)
 .options klu
 .tran 10n 351u 0 20n uic
@@ -26,5 +26,6 @@ let bs_mean = 2*bs_avg/vdd_avg - 1
 let mean_error = abs(bs_mean - (-0.5))
 let power_uw = p_w*1e6
 print bs_mean mean_error power_uw
+.include decisions.inc
 .include decision_record.inc
 .endc
