@@ -8,6 +8,7 @@ metermodulator: conversion of +0.3 full scale, with the integrators' headroom
 .include modulator_rig.inc
 * clock: 2 ns edges, 1 MHz
 Vck ckn 0 PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+.save v(xdut.p1) v(xdut.p2) v(vcm)
 .save v(bs) v(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.pc) v(xdut.sp) v(xdut.sn) v(xdut.xcomp.x) v(xdut.xcomp.y)
 * KLU: the same solution as the default sparse solver, faster on this circuit (transient only)
 .options klu
@@ -31,5 +32,6 @@ let mean_error = abs(bs_mean - 0.3)
 let headroom_v = min(min(min(y1p_lo, vdd_avg-y1p_hi), min(y1n_lo, vdd_avg-y1n_hi)), min(min(y2p_lo, vdd_avg-y2p_hi), min(y2n_lo, vdd_avg-y2n_hi)))
 print bs_mean mean_error headroom_v
 .include decisions.inc
+.include cm_check.inc
 .include decision_record.inc
 .endc

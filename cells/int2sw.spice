@@ -31,10 +31,17 @@ Ci2pb y2p vss 25f
 XCcn2p gn2p x2p sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 XCcp2p gp2p x2p sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 Ccc2pb x2p vss 20f
-* CMFB: 0.03 pF from cm2p to each x2, bottom on cm2p
-XCm2pp x2p cm2p sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1
-XCm2pn x2n cm2p sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1
-Ccm2pb cm2p vss 3f
+* CMFB (design review, finding R14): 0.3 pF from cm2p to each x2, bottom on cm2p. In phase 1
+* the common mode c of y2 meets Ci2 and the two Cm of each x2 node, so c is multiplied by
+* Ci2/(Ci2 + 2 Cm) each cycle and settles at Q/(2 Cm), Q being the charge the switches inject
+* and the OTA's finite gain leaves on x2 (out2 leaves its auto-zero level, about 0.6 V, for
+* vcm). The earlier 0.03 pF kept 89% of an error a cycle and left y2's common mode 0.13 to
+* 0.16 V above vcm at tt (about 9 fC); 0.3 pF keeps 45% and divides Q by 0.6 pF. Cost: x2 grows
+* from 1.1 to 1.6 pF, the integrating phase's time constant from about 20 to about 70 ns,
+* still under a seventh of phase 1.
+XCm2pp x2p cm2p sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
+XCm2pn x2n cm2p sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
+Ccm2pb cm2p vss 30f
 
 *** capacitors, n half
 XCs2n x2n a2n sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1
@@ -48,9 +55,9 @@ Ci2nb y2n vss 25f
 XCcn2n gn2n x2n sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 XCcp2n gp2n x2n sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 Ccc2nb x2n vss 20f
-XCm2np x2p cm2n sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1
-XCm2nn x2n cm2n sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=1
-Ccm2nb cm2n vss 3f
+XCm2np x2p cm2n sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
+XCm2nn x2n cm2n sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
+Ccm2nb cm2n vss 30f
 
 *** auto-zero: gn2 to out2 in phase 2, nfet (gn2, like INT1's gn, sits near 0.5 to 0.75 V)
 * 1 um / 0.15 um: INT2's couplings are 0.2 pF and its settling is relaxed (errors divided by
