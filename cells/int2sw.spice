@@ -35,10 +35,11 @@ Ccc2pb x2p vss 20f
 * the common mode c of y2 meets Ci2 and the two Cm of each x2 node, so c is multiplied by
 * Ci2/(Ci2 + 2 Cm) each cycle and settles at Q/(2 Cm), Q being the charge the switches inject
 * and the OTA's finite gain leaves on x2 (out2 leaves its auto-zero level, about 0.6 V, for
-* vcm). The earlier 0.03 pF kept 89% of an error a cycle and left y2's common mode 0.13 to
-* 0.16 V above vcm at tt (about 9 fC); 0.3 pF keeps 45% and divides Q by 0.6 pF. Cost: x2 grows
-* from 1.1 to 1.6 pF, the integrating phase's time constant from about 20 to about 70 ns,
-* still under a seventh of phase 1.
+* vcm). The earlier 0.03 pF kept 89% of an error a cycle and left y2's common mode 0.12 to
+* 0.17 V above vcm (about 9 fC; a 61-cycle +0.3 FS run at tt, schematic); 0.3 pF keeps 45% and
+* divides Q by 0.6 pF (conv at tt, schematic: at most 19 mV). Cost: x2 grows from 1.1 to 1.7 pF
+* and out2 carries 0.6 pF more, so the loop's unity-gain frequency falls from 7.7 to 2.1 MHz
+* (int2_loop at tt): a time constant of about 77 ns, a sixth of phase 1.
 XCm2pp x2p cm2p sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 XCm2pn x2n cm2p sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 Ccm2pb cm2p vss 30f
