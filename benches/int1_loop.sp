@@ -14,7 +14,7 @@ first integrator: phase margin of each OTA's loop in a held integrating phase (p
 .include int1_phase2.inc
 .control
 op
-let drive = unitvec(15)
+let drive = unitvec(11)
 let drive[0] = v(xint1.xrpp.g)-v(vrefp)
 let drive[1] = v(xint1.xop.g)-v(outp)
 let drive[2] = v(xint1.xon.g)-v(outn)
@@ -22,14 +22,10 @@ let drive[3] = v(xint1.xcsp.g)-v(outp)
 let drive[4] = v(xint1.xcsn.g)-v(outn)
 let drive[5] = v(xint2.xsyp.g)-v(y1p)
 let drive[6] = v(xint2.xsyn.g)-v(y1n)
-let drive[7] = v(xint2.xxrp.g)-v(vcm)
-let drive[8] = v(xint2.xxrn.g)-v(vcm)
-let drive[9] = v(xint2.xcrp.g)-v(vcm)
-let drive[10] = v(xint2.xcrn.g)-v(vcm)
-let drive[11] = v(xadd.xl1yp.g)-v(y1p)
-let drive[12] = v(xadd.xl1yn.g)-v(y1n)
-let drive[13] = v(xadd.xl2cp.g)-v(vcm)
-let drive[14] = v(xadd.xl2cn.g)-v(vcm)
+let drive[7] = v(xint2.gv2)-v(vcm)
+let drive[8] = v(xadd.xl1yp.g)-v(y1p)
+let drive[9] = v(xadd.xl1yn.g)-v(y1n)
+let drive[10] = v(xadd.gvh)-v(vcm)
 let boot_drive = vecmin(drive)
 let boot_drive_min = boot_drive/v(vdd)
 let out_p_v = v(outp)

@@ -6,8 +6,9 @@
 * - Bench-only DC paths (design review, finding R2), 10 MOhm, noiseless (noisy=0: they stand for
 *   the auto-zero state at DC and are not part of the IP): gn to out, gp to vp1, x to vcm on each
 *   half, and the floating nodes of the load (y2, the adder's s) to vcm.
-* - The boost capacitors of the closed bootstrapped switches hold VDD through a bench-only VDD
-*   source and 10 MOhm each (no transient charges them in an operating point).
+* - The boost capacitors of the closed bootstrapped switches, and of the shared drivers of closed
+*   pass devices (xint2.xdv2, xadd.xdvh), hold VDD through a bench-only VDD source and 10 MOhm
+*   each (no transient charges them in an operating point).
 * The including deck sets nothing else; every source is ideal only outside the IP.
 .include ../cells/int1.spice
 .include ../cells/int2.spice
@@ -79,19 +80,11 @@ Vk6  k6  xint2.xsyp.bb {vdd}
 Rk6  k6  xint2.xsyp.bt 10Meg noisy=0
 Vk7  k7  xint2.xsyn.bb {vdd}
 Rk7  k7  xint2.xsyn.bt 10Meg noisy=0
-Vk8  k8  xint2.xxrp.bb {vdd}
-Rk8  k8  xint2.xxrp.bt 10Meg noisy=0
-Vk9  k9  xint2.xxrn.bb {vdd}
-Rk9  k9  xint2.xxrn.bt 10Meg noisy=0
-Vk10 k10 xint2.xcrp.bb {vdd}
-Rk10 k10 xint2.xcrp.bt 10Meg noisy=0
-Vk11 k11 xint2.xcrn.bb {vdd}
-Rk11 k11 xint2.xcrn.bt 10Meg noisy=0
+Vk8  k8  xint2.xdv2.bb {vdd}
+Rk8  k8  xint2.xdv2.bt 10Meg noisy=0
 Vk12 k12 xadd.xl1yp.bb {vdd}
 Rk12 k12 xadd.xl1yp.bt 10Meg noisy=0
 Vk13 k13 xadd.xl1yn.bb {vdd}
 Rk13 k13 xadd.xl1yn.bt 10Meg noisy=0
-Vk14 k14 xadd.xl2cp.bb {vdd}
-Rk14 k14 xadd.xl2cp.bt 10Meg noisy=0
-Vk15 k15 xadd.xl2cn.bb {vdd}
-Rk15 k15 xadd.xl2cn.bt 10Meg noisy=0
+Vk14 k14 xadd.xdvh.bb {vdd}
+Rk14 k14 xadd.xdvh.bt 10Meg noisy=0

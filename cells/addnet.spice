@@ -1,6 +1,10 @@
 * addnet: the passive charge-sharing adder with its ten bootstrapped switches, both sides.
-* Instances only (the adder's capacitor cell and ten bootsw), so that the top, the loop benches'
-* adder load and the adder's own bench all use this one wiring.
+* Instances only (the adder's capacitor cell, four bootsw, two shared bootstrap drivers and six
+* pass devices), so that the top, the loop benches' adder load and the adder's own bench all use
+* this one wiring. The switches from vcm share one driver a phase: bootdrv Xdva (p1a) drives the
+* gate line gva of the four pass devices that reset s and put Ca1's plates on vcm, bootdrv Xdvh
+* (p2h) the line gvh of the two that put Ca2's plates on vcm. Each pass device is the bootsw's
+* switch (2 um / 0.15 um), each driver's capacitor sized for its line's load (bootdrv_t).
 * Ports: y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss
 *   y1p y1n  the first integrator's outputs (held on Ci1 in phase 1)
 *   y2p y2n  the second integrator's outputs (valid at the end of phase 1)
@@ -16,22 +20,25 @@
 * only after pc has fallen, and before p1a rises), so s keeps its 0.35 pF to driven plates while
 * the comparator decides, never its parasitics alone (design review, finding R12).
 * At the decision: sp - sn = (Ca1 (y1p - y1n) + Ca2 (y2p - y2n)) / (Ca1 + Ca2 + Cpar).
-* Internal nodes l1p l1n l2p l2n (the plates) and the switch instances keep these names:
-* benches reach them (for example xadd.xl1yp.g).
+* Internal nodes l1p l1n l2p l2n (the plates), the gate lines gva and gvh and the switch and
+* driver instances keep these names: benches reach them (for example xadd.xl1yp.g, xadd.gvh,
+* xadd.xdvh.bt).
 
 .subckt addnet y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss
 * the capacitors: Ca1 0.1 pF and Ca2 0.25 pF a side, with their parasitics and wires
 Xcap  y1p y1n y2p y2n vcm sp sn l1p l1n l2p l2n vdd vss adder
 * late phase 1 (p1a): s reset, Ca1's plate to vcm, Ca2's plate to y2, crossed
-Xsrp  vcm  sp   p1a p1ab vdd vss bootsw
-Xsrn  vcm  sn   p1a p1ab vdd vss bootsw
-Xl1cp vcm  l1p  p1a p1ab vdd vss bootsw
-Xl1cn vcm  l1n  p1a p1ab vdd vss bootsw
+Xdva  vcm  gva  p1a p1ab vdd vss bootdrv nc=4
+Xsrp  vcm  sp   gva vss bootpass w=2
+Xsrn  vcm  sn   gva vss bootpass w=2
+Xl1cp vcm  l1p  gva vss bootpass w=2
+Xl1cn vcm  l1n  gva vss bootpass w=2
 Xl2yp y2n  l2p  p1a p1ab vdd vss bootsw
 Xl2yn y2p  l2n  p1a p1ab vdd vss bootsw
 * phase 2 held through the decision (p2h): Ca1's plate to y1, same side; Ca2's plate to vcm
 Xl1yp y1p  l1p  p2h p2hb vdd vss bootsw
 Xl1yn y1n  l1n  p2h p2hb vdd vss bootsw
-Xl2cp vcm  l2p  p2h p2hb vdd vss bootsw
-Xl2cn vcm  l2n  p2h p2hb vdd vss bootsw
+Xdvh  vcm  gvh  p2h p2hb vdd vss bootdrv nc=3
+Xl2cp vcm  l2p  gvh vss bootpass w=2
+Xl2cn vcm  l2n  gvh vss bootpass w=2
 .ends addnet
