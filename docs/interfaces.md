@@ -40,7 +40,9 @@ clk_p1a_before_p2h, clk_p2h_in_p2 and clk_pc_before_p1a (clkgen_t) hold this ord
 | clkgen | clk p1 p1b p1d p1db p1a p1ab p2 p2b p2d p2db p2h p2hb pc vdd vss |
 | comp | inp inn pc d db vdd vss |
 | bootsw | in out ck ckb vdd vss |
-| addnet | y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss (the adder's capacitor cell and its ten bootstrapped switches; y2 crossed) |
+| bootdrv | in g ck ckb vdd vss, parameter nc (a bootstrap driver shared by the switches from one input on one phase; g is its boosted gate line) |
+| bootpass | in out g vss, parameter w (a pass device on a bootdrv's gate line) |
+| addnet | y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss (the adder's capacitor cell and its ten bootstrapped switches, the six from vcm on two shared drivers; y2 crossed) |
 | int1sw, int2sw, adder | see the header of each file |
 | int1 | vinp vinn vrefp vrefn vcm d db y1p y1n vp1 vbn vbp vcn vcp vrn vrp p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
 | int2 | y1p y1n vcm y2p y2n vp2 vcn2 vcp2 p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
