@@ -90,7 +90,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
 
 ## Layout of the project
 
-- `cells/`: one block a file (bias, clkgen, bootsw, ota1, int1sw, int1, ota2, int2sw, int2,
+- `cells/`: one block a file (bias, clkgen, bootsw, bootdrv, bootpass, ota1, int1sw, int1, ota2, int2sw, int2,
   adder, comp, and the top, metermodulator). Leaf blocks hold devices; int1, int2 and the top hold
   instances. Ports and phases: `docs/interfaces.md`.
 - `benches/`: plain ngspice decks, each printing `name = number` for its figures.
