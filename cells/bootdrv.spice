@@ -32,9 +32,12 @@ Cbbp bb vss {3.5e-15*nc}
 * bottom plate to vss while off, and the pull-down that starts the turn-off: 6 um, three times
 * Mib's width (the bootsw's ratio), so that it wins the short fight at the falling edge
 Xcb bb ckb vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* top plate to vdd while off (gate g = vss then); body on bt; 1 um recharges up to 0.3 pF within
-* a few ns
-Xct bt g vdd bt sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* top plate to vdd while off (gate g = vss then); body on bt. 1 um / 0.3 um: while on it sits off
+* at Vgs = 0 with bt a capacitor's voltage above vdd, and its leakage drains Cb: 1 um / 0.15 um
+* leaked about 23 nA at ff_hot (bt - bb 1.75 V behind int2_loop's 10 MOhm keeper, against the
+* bootsw's 1.92 V); 0.3 um long leaves 1.98 V. 1 um recharges 0.28 pF within about 20 ns at
+* ss_cold (0.5 um left bt and n still settling 50 ns after the edge)
+Xct bt g vdd bt sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bottom plate to in while on: 2 um ties bb to in early on the rising edge (1 um let bb dip to
 * -0.33 V at ss_cold, 2 um to -0.25 V) and brings it onto in within about 2 ns with up to four
 * capacitor units; a third of Mcb, so that Mcb wins at the falling edge
