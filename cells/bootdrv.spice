@@ -9,17 +9,18 @@
 * Parameter nc: the bootstrap capacitor in units of 71 fF (the single bootsw's), chosen by the
 * parent for its gate load (the driver's own, about 8 fF, plus about 5.5 fF for each 2 um
 * bootpass gate and its wire), so that Vb stays at the single switch's level or above: nc = 4
-* for four pass devices and nc = 3 for two give g - in at least 1.44 V at ss_cold and 1.49 V at
-* ff_hot (bootdrv_t), against the bootsw's 1.43 V and 1.40 V (sw_ron).
+* for four pass devices and nc = 3 for two give g - in at least 1.436 V at ss_cold and 1.616 V
+* at ff_hot (bootdrv_t), against the bootsw's 1.428 V and 1.405 V (sw_ron).
 * Operation and device stress as in bootsw (design review, finding R15): ck low: Mcb holds bb on
 * vss and Mct holds bt on vdd, Mpn holds n on vdd, Mgx holds g on bb. ck rises: Mck pulls n to
 * bb, Mgt connects bt to g, Mib connects bb to in. ck falls: Mcb pulls bb down against the
 * narrower Mib, Cb carries bt and g down, Mpn lifts n and Mgx ties g to bb. Every device spans at
 * most the capacitor's voltage or the supply in steady state. On the rising edge, while Mgt
 * shares Cb's charge with the gate line and before Mib has tied bb to in, bb (and n with it,
-* through Mck) dips below vss: at ss_cold by 0.25 V, so that Mpn sees 1.87 V (bootdrv_t; the
-* bootsw's own dip gives 1.77 V in sw_ron), below the 1.98 V bound; at ff_hot the dip is a few
-* mV, as in bootsw.
+* through Mck) dips below vss: at ss_cold by about 0.27 V, so that Mpn sees 1.89 V (bootdrv_t;
+* the bootsw's own dip gives 1.77 V in sw_ron), below the 1.98 V bound. At ff_hot the dip is a
+* few mV, as in bootsw, and with the clock edges' feedthrough onto n it takes the peak to
+* 1.9846 V, the bootsw's figure (sw_ron), 4.6 mV over the bound.
 * Internal nodes bt, bb and n keep these names: benches reach them.
 
 .subckt bootdrv in g ck ckb vdd vss nc=2
