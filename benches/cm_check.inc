@@ -8,8 +8,8 @@
 *   y2 (INT2 integrates in phase 1): 2 ns before each fall of p1;
 * for every such fall within the window. There it takes (yp + yn)/2 - v(vcm). (At the fall
 * itself the reading would land inside the turn-off kick of the output switches, which the
-* solver resolves in steps of about 0.4 ns at the benches' tolerance: there a +0.3 FS run at tt
-* read y2's common mode anywhere from 2 to 38 mV for the same held state.)
+* solver crosses in steps of about 0.4 ns at the benches' tolerance: in a 61-cycle +0.3 FS run at
+* tt, y2's common mode read 2.6 to 37.6 mV at the falls and 6.6 to 18.3 mV 2 ns before them.)
 * Prints y1_cm_err_mv and y2_cm_err_mv, the largest |(yp + yn)/2 - vcm| in mV over the window's
 * edges, with y1_cm_edges and y2_cm_edges (how many edges were read), and the signed mean of
 * each (y1_cm_mean_mv, y2_cm_mean_mv). When a vector or an edge is missing, a measure fails and
