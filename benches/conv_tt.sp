@@ -21,7 +21,8 @@ let win_from = 50e-6
 let win_to = 350e-6
 meas tran bs_avg  avg v(bs)  from=50u to=350u
 meas tran vdd_avg avg v(vdd) from=50u to=350u
-meas tran p_w avg par('-(v(vdd)*i(Vdd) + v(vrp_s)*i(Vrp) + v(vrn_s)*i(Vrn) + v(vcm_s)*i(Vcm))') from=50u to=350u
+let p_inst = -(v(vdd)*i(Vdd) + v(vrp_s)*i(Vrp) + v(vrn_s)*i(Vrn) + v(vcm_s)*i(Vcm))
+meas tran p_w avg p_inst from=50u to=350u
 let bs_mean = 2*bs_avg/vdd_avg - 1
 let mean_error = abs(bs_mean - (-0.5))
 let power_uw = p_w*1e6
