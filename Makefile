@@ -37,16 +37,16 @@ solver-check: $(VENV)/.ok layout
 # writes build/demo/demo.png with y1, y2 and the bitstream.
 demo: $(VENV)/.ok
 	signoff sim signoff/metermodulator.toml demo --corner tt --out build/demo/run
-	$(PY) docs/plot_demo.py build/demo/run/spec/demo/tt/demo.txt build/demo/demo.png
+	$(PY) tools/plot_demo.py build/demo/run/spec/demo/tt/demo.txt build/demo/demo.png
 
-# The datasheet's plots (docs/plots/*.png, committed): ota1's gain against output level at the five
-# corners, drawn by docs/plot_gain.py from ota1_dc runs, and the demo run, by docs/plot_demo.py.
+# The datasheet's plots (doc/plots/*.png, committed): ota1's gain against output level at the five
+# corners, drawn by tools/plot_gain.py from ota1_dc runs, and the demo run, by tools/plot_demo.py.
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 plots: demo
 	for c in $(CORNERS); do signoff sim signoff/metermodulator.toml ota1_dc --corner $$c --out build/plots/$$c; \
 	  mkdir -p build/plots/gain; ln -sfn ../$$c/spec/ota1_dc/$$c build/plots/gain/$$c; done
-	$(PY) docs/plot_gain.py build/plots/gain docs/plots/ota1_gain.png
-	cp build/demo/demo.png docs/plots/demo.png
+	$(PY) tools/plot_gain.py build/plots/gain doc/plots/ota1_gain.png
+	cp build/demo/demo.png doc/plots/demo.png
 
 # The drawn cells' GDS, from the drawing script (never committed): build/gds/ota1.gds. Always
 # redrawn (it takes a second), so that a patched copy of the script is never judged on an old GDS.
@@ -57,10 +57,10 @@ layout:
 	@mkdir -p build/gds
 	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) layout/draw.py $$c build/gds/$$c.gds; echo "drew build/gds/$$c.gds"; done
 
-# The committed picture of ota1's layout (docs/plots/ota1_layout.png), drawn by
+# The committed picture of ota1's layout (doc/plots/ota1_layout.png), drawn by
 # layout/plot_layout.py with KLayout's LayoutView from the GDS that `make layout` writes.
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/gds/ota1.gds docs/plots/ota1_layout.png 1400
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/ota1.gds doc/plots/ota1_layout.png 1400
 
 # One bench at one corner while designing, e.g. `make sim-ota1_dc CORNER=ss_cold`.
 CORNER ?= tt

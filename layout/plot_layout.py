@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws a PNG of a layout with KLayout's LayoutView and the kit's layer colours.
 
-    $PYTHON_EXE layout/plot_layout.py build/gds/ota1.gds docs/plots/ota1_layout.png [WIDTH]
+    $PYTHON_EXE layout/plot_layout.py build/gds/ota1.gds doc/plots/ota1_layout.png [WIDTH]
 
 The PNG's header (a tEXt chunk) names this script as its generator and the GDS it was drawn from.
 """

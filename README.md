@@ -92,7 +92,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
 
 - `cells/`: one block a file (bias, clkgen, bootsw, ota1, int1sw, int1, ota2, int2sw, int2,
   adder, comp, and the top, metermodulator). Leaf blocks hold devices; int1, int2 and the top hold
-  instances. Ports and phases: `docs/interfaces.md`.
+  instances. Ports and phases: `doc/interfaces.md`.
 - `benches/`: plain ngspice decks, each printing `name = number` for its figures.
 - `signoff/`: the configuration, the locked copy of the limits, and the open items.
 - `tests/faults/`: deliberate-bug patches that signoff applies to a copy of the project.

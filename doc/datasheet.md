@@ -51,8 +51,8 @@ Not yet measured: dynamic range, SNDR (they need the model), noise, and anything
 
 ## Curves
 
-Both plots are generated files: `make plots` remakes them (docs/plot_gain.py and
-docs/plot_demo.py draw them from the runs; the numbers are ngspice's).
+Both plots are generated files: `make plots` remakes them (tools/plot_gain.py and
+tools/plot_demo.py draw them from the runs; the numbers are ngspice's).
 
 ota1's DC gain against its output level at the five corners (ota1_dc, schematic). The
 requirement is 60 dB from 0.3 V to VDD-0.3 V; the stretch goal, from 0.2 V to VDD-0.2 V, is missed
