@@ -17,20 +17,23 @@ test: unit layout
 unit: $(VENV)/.ok
 	$(PY) -m pytest -q tests
 
-# The solver check (design review, finding R13): conv_tt at the benches' settings, then again at
-# reltol 1e-4 with steps of at most 2 ns, and the two decision records compared by
+# The solver check (design review, finding R13): conv_tt at the benches' settings, then again with
+# the tolerance tightened to reltol 1e-4, steps of at most 2 ns and the time-step guide's
+# breakpoints twice as dense (0.5 ns), and the two decision records compared by
 # tools/decisions.py (decisions against the sign of the adder's output outside +/-2 mV, and the
-# first cycle where the runs decide differently). Prints both run times. About an hour of one core.
+# first cycle where the runs decide differently). Prints both run times.
 SOLVER := build/solver
 solver-check: $(VENV)/.ok layout
-	@mkdir -p $(SOLVER)
-	sed -e 's|^\.include |.include ../../benches/|' -e 's|^\.options klu$$|.options klu reltol=1e-4|' \
-	    -e 's|^\.tran 10n 351u 0 20n uic$$|.tran 10n 351u 0 2n uic|' benches/conv_tt.sp > $(SOLVER)/conv_tt_fine.sp
+	@rm -rf $(SOLVER) && mkdir -p $(SOLVER)
+	cp benches/*.inc $(SOLVER)/
+	python3 tools/decision_steps.py 0.5 > $(SOLVER)/decision_steps.inc
+	sed -e 's|^\.options klu$$|.options klu reltol=1e-4|' -e 's|^\.tran 10n 351u 0 20n uic$$|.tran 10n 351u 0 2n uic|' \
+	    benches/conv_tt.sp > $(SOLVER)/conv_tt_fine.sp
 	grep -q 'reltol=1e-4' $(SOLVER)/conv_tt_fine.sp && grep -q '351u 0 2n' $(SOLVER)/conv_tt_fine.sp
 	printf 'include = "signoff/metermodulator.toml"\n[[bench]]\nname = "conv_tt_fine"\ndeck = "$(SOLVER)/conv_tt_fine.sp"\n' > $(SOLVER)/fine.toml
 	t0=$$(date +%s); signoff sim signoff/metermodulator.toml conv_tt --corner tt --out $(SOLVER)/default; \
 	t1=$$(date +%s); signoff sim $(SOLVER)/fine.toml conv_tt_fine --corner tt --out $(SOLVER)/fine; \
-	t2=$$(date +%s); echo "run time: benches' settings $$((t1 - t0)) s, reltol 1e-4 and 2 ns steps $$((t2 - t1)) s"
+	t2=$$(date +%s); echo "run time: benches' settings $$((t1 - t0)) s, fine settings $$((t2 - t1)) s"
 	$(PY) tools/decisions.py $(SOLVER)/default/spec/conv_tt/tt/decisions.txt $(SOLVER)/fine/spec/conv_tt_fine/tt/decisions.txt
 
 # The transistor modulator at tt on a default DC input (+0.3 FS): prints the bitstream mean and

@@ -4,6 +4,9 @@ metermodulator: conversion of +0.3 full scale, with the integrators' headroom
 * headroom_v: the least distance from either rail of y1p, y1n, y2p and y2n at any instant of the
 *   same window, switching kicks included (the run's own time steps, at most 20 ns apart, and
 *   finer at every edge).
+* y1_swing_v, y2_swing_v: the largest differential output |yp - yn| of each integrator in the
+*   window where it is valid (y1 at the end of phase 2, y2 at the end of phase 1, 10 ns before the
+*   phase ends); the ideal loop at +0.3 FS keeps y1 within 0.30 V and y2 within 0.08 V.
 .param x = 0.3
 .include modulator_rig.inc
 * clock: 2 ns edges, 1 MHz
@@ -26,10 +29,28 @@ meas tran y2p_lo min v(xdut.y2p) from=50u to=250u
 meas tran y2p_hi max v(xdut.y2p) from=50u to=250u
 meas tran y2n_lo min v(xdut.y2n) from=50u to=250u
 meas tran y2n_hi max v(xdut.y2n) from=50u to=250u
+* the integrators' differential outputs where each is valid: y1 at the end of phase 2 (10 ns
+* before cycle k ends at k us), y2 at the end of phase 1 (10 ns before k - 0.5 us)
+let sw_k = 51
+let sw_y1 = 0
+let sw_y2 = 0
+while sw_k <= 250
+  let sw_t1 = sw_k*1e-6 - 10e-9
+  let sw_t2 = sw_k*1e-6 - 0.5e-6 - 10e-9
+  meas tran sw_a find v(xdut.y1p) at=$&sw_t1 > /dev/null
+  meas tran sw_b find v(xdut.y1n) at=$&sw_t1 > /dev/null
+  meas tran sw_c find v(xdut.y2p) at=$&sw_t2 > /dev/null
+  meas tran sw_d find v(xdut.y2n) at=$&sw_t2 > /dev/null
+  let sw_y1 = max(sw_y1, abs(sw_a - sw_b))
+  let sw_y2 = max(sw_y2, abs(sw_c - sw_d))
+  let sw_k = sw_k + 1
+end
+let y1_swing_v = sw_y1
+let y2_swing_v = sw_y2
 let bs_mean = 2*bs_avg/vdd_avg - 1
 let mean_error = abs(bs_mean - 0.3)
 let headroom_v = min(min(min(y1p_lo, vdd_avg-y1p_hi), min(y1n_lo, vdd_avg-y1n_hi)), min(min(y2p_lo, vdd_avg-y2p_hi), min(y2n_lo, vdd_avg-y2n_hi)))
-print bs_mean mean_error headroom_v
+print bs_mean mean_error headroom_v y1_swing_v y2_swing_v
 .include decisions.inc
 .include decision_record.inc
 .endc

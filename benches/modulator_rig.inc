@@ -10,6 +10,8 @@
 * - The clock: the deck's own source drives ckn, which a kit inverter turns into clk; clk is high
 *   in the first half of each 1 us cycle (phase 1), so cycle n spans (n-1) us to n us.
 * - bs drives the input of a kit inverter, the load of the digital filter that follows.
+* - The time-step guide (decision_steps.inc): breakpoints every 1 ns where the comparator decides
+*   and resets and where the adder resets, so that no solver step crosses those edges (design review, finding R13).
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/addnet.spice
@@ -31,3 +33,4 @@ Rb    vdd ibias 100Meg
 Xckd  ckn 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
 Xdut  vinp vinn vrefp vrefn vcm ibias clk bs vdd 0 metermodulator
 Xload bs 0 0 vdd vdd bsb sky130_fd_sc_hd__inv_1
+.include decision_steps.inc
