@@ -25,7 +25,7 @@ unit: $(VENV)/.ok
 SOLVER := build/solver
 solver-check: $(VENV)/.ok layout
 	@rm -rf $(SOLVER) && mkdir -p $(SOLVER)
-	cp benches/*.inc $(SOLVER)/
+	for f in benches/*.inc; do sed 's|\.\./cells/|../../cells/|' $$f > $(SOLVER)/$$(basename $$f); done
 	python3 tools/decision_steps.py 0.5 > $(SOLVER)/decision_steps.inc
 	sed -e 's|^\.options klu$$|.options klu reltol=1e-4|' -e 's|^\.tran 10n 351u 0 20n uic$$|.tran 10n 351u 0 2n uic|' \
 	    benches/conv_tt.sp > $(SOLVER)/conv_tt_fine.sp
