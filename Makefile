@@ -9,9 +9,16 @@ PY       := $(VENV)/bin/python
 # The acceptance check: the tests of the project's own measurement code (tools/, tests/), then
 # signoff, whole, on each configuration in signoff/. Only a last line SIGNOFF PASS is a sign-off;
 # SIGNOFF OPEN means all that failed is on signoff/pending. The drawn cells' GDS is built first:
-# the configurations simulate their extracted netlists.
+# the configurations simulate their extracted netlists. The models configuration (its
+# conversion runs take the longest) starts first, in the background; the drawn cells'
+# configurations run meanwhile, two jobs each; each configuration's output is printed whole, and
+# any configuration that fails fails the target.
+MAIN_CONFIG := signoff/metermodulator.toml
 test: unit layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/test; rc=0; \
+	signoff run $(MAIN_CONFIG) > build/test/main.log 2>&1 & main=$$!; \
+	for c in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c -j 2 || rc=1; done; \
+	wait $$main || rc=1; echo "== signoff run $(MAIN_CONFIG)"; cat build/test/main.log; exit $$rc
 
 # The tests of the project's own measurement code (pytest).
 unit: $(VENV)/.ok
