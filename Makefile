@@ -9,44 +9,54 @@ PY       := $(VENV)/bin/python
 # The acceptance check: the tests of the project's own measurement code (tools/, tests/), then
 # signoff, whole, on each configuration in signoff/. Only a last line SIGNOFF PASS is a sign-off;
 # SIGNOFF OPEN means all that failed is on signoff/pending. The drawn cells' GDS is built first:
-# the configurations simulate their extracted netlists.
+# the configurations simulate their extracted netlists. The models configuration (its
+# conversion runs take the longest) starts first, in the background; the drawn cells'
+# configurations run meanwhile, two jobs each; each configuration's output is printed whole, and
+# any configuration that fails fails the target.
+MAIN_CONFIG := signoff/metermodulator.toml
 test: unit layout
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/test; rc=0; \
+	signoff run $(MAIN_CONFIG) > build/test/main.log 2>&1 & main=$$!; \
+	for c in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c -j 2 || rc=1; done; \
+	wait $$main || rc=1; echo "== signoff run $(MAIN_CONFIG)"; cat build/test/main.log; exit $$rc
 
 # The tests of the project's own measurement code (pytest).
 unit: $(VENV)/.ok
 	$(PY) -m pytest -q tests
 
-# The solver check (design review, finding R13): conv_tt at the benches' settings, then again at
-# reltol 1e-4 with steps of at most 2 ns, and the two decision records compared by
+# The solver check (design review, finding R13): conv_tt at the benches' settings, then again with
+# the tolerance tightened to reltol 1e-4, steps of at most 2 ns and the time-step guide's
+# breakpoints twice as dense (0.5 ns), and the two decision records compared by
 # tools/decisions.py (decisions against the sign of the adder's output outside +/-2 mV, and the
-# first cycle where the runs decide differently). Prints both run times. About an hour of one core.
+# first cycle where the runs decide differently). Prints both run times.
 SOLVER := build/solver
 solver-check: $(VENV)/.ok layout
-	@mkdir -p $(SOLVER)
-	sed -e 's|^\.include |.include ../../benches/|' -e 's|^\.options klu$$|.options klu reltol=1e-4|' \
-	    -e 's|^\.tran 10n 351u 0 20n uic$$|.tran 10n 351u 0 2n uic|' benches/conv_tt.sp > $(SOLVER)/conv_tt_fine.sp
+	@rm -rf $(SOLVER) && mkdir -p $(SOLVER)
+	for f in benches/*.inc; do sed 's|\.\./cells/|../../cells/|' $$f > $(SOLVER)/$$(basename $$f); done
+	python3 tools/decision_steps.py 0.5 > $(SOLVER)/decision_steps.inc
+	sed -e 's|^\.options klu$$|.options klu reltol=1e-4|' -e 's|^\.tran 10n 351u 0 20n uic$$|.tran 10n 351u 0 2n uic|' \
+	    benches/conv_tt.sp > $(SOLVER)/conv_tt_fine.sp
 	grep -q 'reltol=1e-4' $(SOLVER)/conv_tt_fine.sp && grep -q '351u 0 2n' $(SOLVER)/conv_tt_fine.sp
 	printf 'include = "signoff/metermodulator.toml"\n[[bench]]\nname = "conv_tt_fine"\ndeck = "$(SOLVER)/conv_tt_fine.sp"\n' > $(SOLVER)/fine.toml
 	t0=$$(date +%s); signoff sim signoff/metermodulator.toml conv_tt --corner tt --out $(SOLVER)/default; \
 	t1=$$(date +%s); signoff sim $(SOLVER)/fine.toml conv_tt_fine --corner tt --out $(SOLVER)/fine; \
-	t2=$$(date +%s); echo "run time: benches' settings $$((t1 - t0)) s, reltol 1e-4 and 2 ns steps $$((t2 - t1)) s"
+	t2=$$(date +%s); echo "run time: benches' settings $$((t1 - t0)) s, fine settings $$((t2 - t1)) s"
 	$(PY) tools/decisions.py $(SOLVER)/default/spec/conv_tt/tt/decisions.txt $(SOLVER)/fine/spec/conv_tt_fine/tt/decisions.txt
 
 # The transistor modulator at tt on a default DC input (+0.3 FS): prints the bitstream mean and
 # writes build/demo/demo.png with y1, y2 and the bitstream.
 demo: $(VENV)/.ok
 	signoff sim signoff/metermodulator.toml demo --corner tt --out build/demo/run
-	$(PY) docs/plot_demo.py build/demo/run/spec/demo/tt/demo.txt build/demo/demo.png
+	$(PY) tools/plot_demo.py build/demo/run/spec/demo/tt/demo.txt build/demo/demo.png
 
-# The datasheet's plots (docs/plots/*.png, committed): ota1's gain against output level at the five
-# corners, drawn by docs/plot_gain.py from ota1_dc runs, and the demo run, by docs/plot_demo.py.
+# The datasheet's plots (doc/plots/*.png, committed): ota1's gain against output level at the five
+# corners, drawn by tools/plot_gain.py from ota1_dc runs, and the demo run, by tools/plot_demo.py.
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 plots: demo
 	for c in $(CORNERS); do signoff sim signoff/metermodulator.toml ota1_dc --corner $$c --out build/plots/$$c; \
 	  mkdir -p build/plots/gain; ln -sfn ../$$c/spec/ota1_dc/$$c build/plots/gain/$$c; done
-	$(PY) docs/plot_gain.py build/plots/gain docs/plots/ota1_gain.png
-	cp build/demo/demo.png docs/plots/demo.png
+	$(PY) tools/plot_gain.py build/plots/gain doc/plots/ota1_gain.png
+	cp build/demo/demo.png doc/plots/demo.png
 
 # The drawn cells' GDS, from the drawing script (never committed): build/gds/ota1.gds. Always
 # redrawn (it takes a second), so that a patched copy of the script is never judged on an old GDS.
@@ -57,10 +67,10 @@ layout:
 	@mkdir -p build/gds
 	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) layout/draw.py $$c build/gds/$$c.gds; echo "drew build/gds/$$c.gds"; done
 
-# The committed picture of ota1's layout (docs/plots/ota1_layout.png), drawn by
+# The committed picture of ota1's layout (doc/plots/ota1_layout.png), drawn by
 # layout/plot_layout.py with KLayout's LayoutView from the GDS that `make layout` writes.
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/gds/ota1.gds docs/plots/ota1_layout.png 1400
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/ota1.gds doc/plots/ota1_layout.png 1400
 
 # One bench at one corner while designing, e.g. `make sim-ota1_dc CORNER=ss_cold`.
 CORNER ?= tt
