@@ -37,7 +37,7 @@ solver-check: $(VENV)/.ok layout
 	sed -e 's|^\.options klu$$|.options klu reltol=1e-4|' -e 's|^\.tran 10n 351u 0 20n uic$$|.tran 10n 351u 0 2n uic|' \
 	    benches/conv_tt.sp > $(SOLVER)/conv_tt_fine.sp
 	grep -q 'reltol=1e-4' $(SOLVER)/conv_tt_fine.sp && grep -q '351u 0 2n' $(SOLVER)/conv_tt_fine.sp
-	printf 'include = "signoff/metermodulator.toml"\n[[bench]]\nname = "conv_tt_fine"\ndeck = "$(SOLVER)/conv_tt_fine.sp"\n' > $(SOLVER)/fine.toml
+	printf 'include = "signoff/metermodulator.toml"\npatience = 3\n[[bench]]\nname = "conv_tt_fine"\ndeck = "$(SOLVER)/conv_tt_fine.sp"\n' > $(SOLVER)/fine.toml
 	t0=$$(date +%s); signoff sim signoff/metermodulator.toml conv_tt --corner tt --out $(SOLVER)/default; \
 	t1=$$(date +%s); signoff sim $(SOLVER)/fine.toml conv_tt_fine --corner tt --out $(SOLVER)/fine; \
 	t2=$$(date +%s); echo "run time: benches' settings $$((t1 - t0)) s, fine settings $$((t2 - t1)) s"

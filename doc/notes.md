@@ -153,3 +153,73 @@ name the bench and corner that gave them; all runs are on the schematic (nothing
   settle_ppm between 8 and 141, for small numerical differences (with or without the one-thread
   setting): which step the loop takes in cycle 6 depends on the decisions before it. The figure is
   a share of that cycle's step, so it is comparable between corners only roughly.
+
+## Decision path and the solver (design review, findings R12 and R13)
+
+- **Decisions against the adder's output at every tolerance tried.** After the adder's plates
+  were held through the decision (p2h), a 45-cycle copy of conv at tt (+0.3 FS, schematic, default
+  settings) still decided 8 of 40 cycles against the sign of the adder's frozen output s, some at
+  |s| = 0.15 to 0.26 V, and the loop swung y1 to 0.74 V and y2 to 0.46 V differential against the
+  ideal loop's 0.30 and 0.08 V. Waveforms of the comparator's nodes showed three kinds of event:
+  the StrongARM regenerating within a single solver step of 1 to 2 ns at pc's rise (and landing on
+  the wrong side); the regenerated StrongARM changing state in one step of 0.6 to 1.5 ns while pc
+  was still high, just before its fall; and the SR latch changing state in one step of 1.4 to 2.6 ns
+  at the comparator's reset or at the adder's (p1a), both outputs ringing point to point around
+  mid-rail. None is the circuit's: the comparator alone, its inputs 36 mV apart, clocked with
+  0.3 ns edges at reltol 1e-5 and steps of at most 2 ps, kept y within 4 mV of VDD through the
+  reset and never changed the latch (tt). Tried, on the same 40 decisions: reltol 1e-4 (0 wrong at
+  regeneration, 8 state changes), reltol 1e-4 with 2 ns steps (4), chgtol 1e-16 and 1e-17 (10
+  each), 5 ns steps (12), method=gear (8), xmu 0.4 (8), trtol 1 (0, at 1.5 times the points of the
+  fix below), 5 fF on the StrongARM's outputs (10), and the default sparse solver in place of KLU (as many as with it). Cause: ngspice's
+  step control does not see these sub-nanosecond events coming inside a 1 us cycle, and a
+  bistable circuit solved over a step much longer than its regeneration time lands in either
+  state. Fix: the conversion benches' time-step guide (tools/decision_steps.py, included by the
+  rig): a flat source whose breakpoints fall every 1 ns from 10 to 30 ns and from 40 to 125 ns
+  after each clock edge, where pc rises, pc falls and p1a rises at the five corners (clkgen_t). With
+  it: 0 of 40 wrong at tt, ss_cold, ss_hot and ff_cold (2 ns spacing left 3 wrong; a second
+  window ending at 110 ns left one latch change at p1a's rise at ss_cold), at 1.7 times the default's run time at
+  tt and none extra at ff_cold. conv at tt then read a y1 swing of 0.327 V and y2 0.086 V (ideal
+  loop 0.30 and 0.076 V), headroom 0.616 V, 0 missed decisions.
+- **The first solver-check run timed out.** The fine run (reltol 1e-4, 2 ns steps, the guide at
+  0.5 ns) of the 351-cycle conv_tt took over signoff's 30-minute limit. Fix: its configuration in
+  the make target sets patience = 3.
+- **The conversion decks' power figure failed in control form.** `meas ... avg par('...')` is not
+  accepted inside a .control section. Fix: the instantaneous power is a vector, then averaged.
+- **A decision read at the wrong instant.** The offset bench's first run took bs at the cycle's
+  end, after the next decision had replaced it, and one sample read -80 mV. Fix: bs is read a
+  quarter cycle before the cycle ends (k - 0.25 us), where it holds the decision integrated.
+
+## Speed (design review, finding R11)
+
+- **conv at ff_cold runs about four times as long as at ss_hot.** In 40-cycle runs of the loop
+  (schematic, default settings) ff_cold took 243,905 Newton iterations in 13,284 accepted time
+  points, ss_hot 64,639 in 6,684: twice the points and twice the iterations per point. The extra
+  points sit in the 20 ns after each clock edge (3,813 and 3,632 points in the two windows at
+  ff_cold against 785 and 1,061 at ss_hot), where clkgen, the 34 bootstrapped switches and the
+  comparator all switch; in mid-phase both corners take the same number. Each switching event
+  costs more Newton iterations when the devices are fastest: clkgen alone takes 2.3 times the
+  iterations of ss_hot over the same cycles, a bootstrapped switch alone 1.8 times, and after each
+  edge hundreds of nodes ring point to point for some steps (trapezoidal integration). Tried
+  without gain (iterations at ff_cold, 40 cycles): 1 and 3 fF on every internal net of clkgen,
+  itl4 30, gmin 1e-11, abstol 1e-10 with vntol 1e-5, xmu 0.3 and 0.4, method=gear, trtol 14
+  (which also brought back wrong decisions), bypass. The guide's breakpoints cost nothing extra at
+  ff_cold (227,067 iterations against 243,905 without). Open: see the pending list.
+
+## The first integrator's noise (design review, finding R16)
+
+- **The implied DR was 88.4 dB at ff_hot** against the 89 dB needed before drawing (int1_noise,
+  schematic; 89.2 dB ss_hot, 90.0 dB tt). The estimate's sampled OTA noise sat near Cs1's kT/C:
+  the largest shares were M1's channel noise (about three times M2's), M1's flicker noise, and
+  the reference switches (about 17%, also counted in kT/C). Changing only Cm, Ccn or Ccp moved it
+  by 0.1 to 0.2 dB. Fix: the capacitors 1.5 times larger (Cs1 1.5 pF, Ci1 6 pF, Ccn and Ccp
+  0.75 pF, Cm 0.375 pF) and the OTA's current 1.6 times (M1/M3 32/1, M2/M4 128 fingers): 89.8 dB at
+  ff_hot, 90.7 dB ss_hot, 91.4 dB tt, 91.9 dB ff_cold, 92.6 dB ss_cold (int1_noise, schematic).
+- **.noise needs an AC source at its input.** The first deck named a DC source and ngspice
+  refused it. Fix: a separate AC source Vnref on the reference input.
+- **The bench's own resistors made noise.** The 10 MOhm DC paths that stand for the auto-zero
+  state added their thermal noise at x. Fix: `noisy=0` on every bench-only resistor.
+- **ota1's finger count must be a multiple of four.** The drawing puts half of each device in
+  each of two mirrored halves with fingers in pairs: 30 fingers of M2 could not be split. Fix: 32.
+- **ota1_dc probed devices by name.** Its @m1[id] probes named schematic instances, which the
+  extracted netlist flattens. Fix: the OTA's supply current through an ammeter, and the drain
+  levels as node voltages.
