@@ -52,7 +52,7 @@ plots: demo
 # redrawn (it takes a second), so that a patched copy of the script is never judged on an old GDS.
 # The script needs KLayout's Python module: $PYTHON_EXE on this machine.
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN      := ota1
+DRAWN      := ota1 bootsw
 layout:
 	@mkdir -p build/gds
 	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) layout/draw.py $$c build/gds/$$c.gds; echo "drew build/gds/$$c.gds"; done

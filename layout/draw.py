@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Draws the first integrator's cells on SKY130 (sky130A) with klayout.db, every device by hand.
 
-    $PYTHON_EXE layout/draw.py ota1 build/gds/ota1.gds
+    $PYTHON_EXE layout/draw.py CELL build/gds/CELL.gds     (CELL: ota1, bootsw)
+    $PYTHON_EXE layout/draw.py --spans CELL                 (prints each zone's connection spans)
 
-Now: ota1, one half of the first integrator's OTA (cells/ota1.spice). The generators below (a
+Here: ota1, one half of the first integrator's OTA (cells/ota1.spice), and bootsw, the
+bootstrapped switch (cells/bootsw.spice). The generators below (a
 MOSFET strip with fingers, its contacts and straps; a tap ring; a MIM unit; tracks and trunks)
 are the ones the first integrator's drawing is to reuse: two ota1 placed mirrored, the switches,
 and Cs1 and Ci1 in a common-centroid MIM array.
@@ -55,6 +57,7 @@ ENDCAP = 130           # poly.8: poly extends 0.13 past diffusion
 BAR_GAP = 350          # gate bar from diffusion: over ENDCAP + poly.2 (0.21) to a gate not on it
 POLY_LICON = 50        # licon.8: poly encloses licon by 0.05 (0.08 one way, licon.8a: along the bar)
 BAR_H = LICON + 2 * POLY_LICON  # 270
+GATE_LICON = 80        # licon.8a along the bar: a gate under 0.33 gets no licon of its own
 NPC_LICON = 100        # npc encloses a poly licon by 0.1 (the kit's front-end rule table)
 LI_LICON = 80          # li.5: li passes licon by 0.08 on two opposite sides
 MCON = 170             # ct.1
@@ -199,11 +202,14 @@ class Strip:
             lo = min(xs[0][2], stub - STUB_PAD)
             hi = max(xs[-1][3], stub + STUB_PAD)
             c.box("poly", lo, yb, hi, yb + BAR_H)
-            for _, xc, _, _ in xs:
+            # a licon on each gate long enough to enclose it (licon.8a: 0.08 each side along the
+            # bar); shorter gates reach the stub through the bar's poly alone
+            wide = [g for g in xs if g[3] - g[2] >= LICON + 2 * GATE_LICON]
+            for _, xc, _, _ in wide:
                 poly_contact(c, xc, yc)
             poly_contact(c, stub, yc)
-            first = min([g[1] for g in xs] + [stub])
-            last = max([g[1] for g in xs] + [stub])
+            first = min([g[1] for g in wide] + [stub])
+            last = max([g[1] for g in wide] + [stub])
             c.box("li", first - LICON // 2 - LI_LICON, yc - LICON // 2,
                   last + LICON // 2 + LI_LICON, yc + LICON // 2)
             li_to_m1(c, stub, yc)
@@ -364,9 +370,10 @@ def ota1_strips(sizes, gates):
     right), its gate bars and the side each stripe leaves by."""
     S = lambda kind, pattern, bars, sd: Strip(sizes, gates, kind, pattern, bars, sd)
     st = {}
-    # M1/M3 stack, one 20 um finger each: vss | M1 | a | M3 | out; both bars on top, stubs apart.
-    st["col"] = S("n", ["vss", "M1", "a", "M3", "out"], {"gn": ("top", "left"), "gn3": ("top", "right")},
-                  {"vss": "up", "a": "up", "out": "up"})
+    # M1/M3 stack, two 16 um fingers each: a | M1 | vss | M1 | a | M3 | out | M3 | a. Each device's
+    # fingers sit side by side, so both bars run on top without crossing (gn's stub left, gn3's right).
+    st["col"] = S("n", ["a", "M1", "vss", "M1", "a", "M3", "out", "M3", "a"],
+                  {"gn": ("top", "left"), "gn3": ("top", "right")}, {"vss": "up", "a": "up", "out": "up"})
     # N booster's level shift and fold sink, f5 ends facing (widths differ: two diffusions).
     st["m9"] = S("n", ["gn3", "M9", "f5"], {"vcn": ("top", "right")}, {"gn3": "up", "f5": "up"})
     st["m7"] = S("n", ["f5", "M7", "vss"], {"vbn": ("top", "right")}, {"f5": "up", "vss": "up"})
@@ -405,8 +412,8 @@ def ota1_strips(sizes, gates):
 # gp4 over CC4 (their met4 straps drop straight down), a port's lone trunk beside its stub (no via2
 # on a via1), 0.7 apart where they overlap (0.4 wide, m3.2).
 OTA1_TRUNKS = {
-    "gn": 1600, "out": 3400, "vcp": 5400, "gp4": 6300, "f6": 11000, "vbn": 13000, "b": 14200,
-    "gn3": 16000, "vrp": 17400, "vdd": 18800, "vcn": 19900, "vbp": 19900, "gp": 23600,
+    "gn": 1600, "out": 3400, "vcp": 5400, "gp4": 9000, "f6": 11000, "b": 13000, "vbn": 14300,
+    "gn3": 17500, "vdd": 19200, "vbp": 20100, "vrp": 21800, "vcn": 22900, "gp": 34800,
 }
 # the tn well's trunks, from the left edge of the N booster's pair (which follows CC3, so that
 # they keep capm.11's 1.34 from it), 0.7 apart
@@ -554,15 +561,136 @@ def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
     return c
 
 
+# ---- bootsw ------------------------------------------------------------------------------------
+# device sizes (W um, L um, fingers), as cells/bootsw.spice; Cb is W x L of the MIM
+BOOTSW = {
+    "Msw": (2, 0.15, 1), "Mcb": (2, 0.15, 1), "Mgx": (1.5, 0.15, 1),
+    "Mib": (0.42, 0.15, 1), "Mck": (0.42, 0.15, 1), "Mnt": (0.42, 0.5, 1),
+    "Mct": (0.5, 0.15, 1), "Mgt": (1, 0.15, 1), "Mpn": (1, 0.15, 1),
+    "Cb": (5.8, 5.8),
+}
+BOOTSW_GATES = {"Msw": "g", "Mcb": "ckb", "Mgx": "n", "Mib": "g", "Mck": "ck", "Mnt": "g",
+                "Mct": "g", "Mgt": "n", "Mpn": "ck"}
+BOOTSW_PORTS = ["in", "out", "ck", "ckb", "vdd", "vss"]
+# trunk x positions (nm), by hand from the spans that --spans prints, 0.7 apart (all overlap)
+BOOTSW_TRUNKS = {"out": 500, "in": 1300, "g": 2000, "bt": 2700, "vdd": 3400, "n": 4300, "ck": 5000,
+                 "ckb": 10300, "vss": 11000, "bb": 11900}
+
+
+def bootsw(layout, sizes=BOOTSW, gates=BOOTSW_GATES, trunk_x=None, show_spans=False):
+    """The bootstrapped switch. From the bottom: the NMOS row in a p-tap ring on vss (switch,
+    the three small devices on one diffusion, the gate discharge, the bottom-plate pull-down),
+    over it two n-wells, one on bt (Mct, Mgt) and one on vdd (Mpn), each in its n-tap ring;
+    Cb at the right. Every port's met3 trunk runs to the cell's top edge, where the level above
+    meets it."""
+    c = Cell(layout, "bootsw")
+    S = lambda kind, pattern, bars, sd: Strip(sizes, gates, kind, pattern, bars, sd)
+    trunk_x = dict(BOOTSW_TRUNKS if trunk_x is None else trunk_x)
+    bar = BAR_GAP + BAR_H + NPC_LICON - POLY_LICON
+    gap, margin = 500, 200
+    # NMOS: stripes and stubs all up, into zone n
+    up = lambda *nets: {n: "up" for n in nets}
+    down = lambda *nets: {n: "down" for n in nets}
+    row = [S("n", ["out", "Msw", "in"], {"g": ("top", "right")}, up("out", "in")),
+           S("n", ["in", "Mib", "bb", "Mnt", "n", "Mck", "bb"], {"g": ("top", "left"), "ck": ("top", "right")},
+             up("in", "bb", "n")),
+           S("n", ["g", "Mgx", "bb"], {"n": ("top", "right")}, up("g", "bb")),
+           S("n", ["bb", "Mcb", "vss"], {"ckb": ("top", "right")}, up("bb", "vss"))]
+    x = TAP_W + gap
+    at = []
+    for s in row:
+        if at:
+            x += 1400 if s.left else 800
+        at.append((s, x))
+        x += s.width
+    ring_x2 = x + gap + TAP_W
+    top = TAP_W + gap + ENDCAP + max(s.w for s in row)
+    z_n = Zone("n", top + bar + margin, [["out", "bb"], ["in", "ckb"], ["g"], ["n"], ["ck", "vss"]])
+    for s, sx in at:
+        for e in s.draw(c, sx, top - s.w):
+            z_n.take(c, e)
+    ring_y2 = z_n.y + z_n.height + gap + TAP_W
+    m = tap_ring(c, "p", 0, 0, ring_x2, ring_y2)
+    z_n.take(c, tie(c, ring_x2 - m, ring_y2 - m, "vss", "down"))  # top right corner
+    zones = [z_n]
+
+    # PMOS: two n-wells side by side over the NMOS ring, stripes and stubs down into one zone
+    # of tracks that runs through both (two zones at one height would merge their tracks)
+    wells = [("bt", [S("p", ["vdd", "Mct", "bt"], {"g": ("bot", "left")}, down("vdd", "bt")),
+                     S("p", ["bt", "Mgt", "g"], {"n": ("bot", "right")}, down("bt", "g"))]),
+             ("vdd", [S("p", ["n", "Mpn", "vdd"], {"ck": ("bot", "right")}, down("n", "vdd"))])]
+    pw_y1 = ring_y2 + 300
+    pr_y1 = pw_y1 + NWELL_PDIFF
+    z_p = Zone("p", pr_y1 + TAP_W + 300, [["vdd"], ["n"], ["bt", "ck"], ["g"]])
+    zones.append(z_p)
+    y = z_p.y + z_p.height + bar + margin
+    wx = 0
+    tops = []
+    for body, strips in wells:
+        pr_x1 = wx + NWELL_PDIFF
+        x = pr_x1 + TAP_W + gap
+        for i, s in enumerate(strips):
+            if i:
+                x += 1400 if s.left else 800
+            for e in s.draw(c, x, y):
+                z_p.take(c, e)
+            x += s.width
+        pr_x2 = x + gap + TAP_W
+        pr_y2 = y + max(s.w for s in strips) + ENDCAP + gap + TAP_W
+        m = tap_ring(c, "n", pr_x1, pr_y1, pr_x2, pr_y2)
+        z_p.take(c, tie(c, pr_x1 + m, pr_y1 + m, body, "up"))   # the well's tap, bottom left corner
+        c.box("nwell", wx, pw_y1, pr_x2 + NWELL_PDIFF, pr_y2 + NWELL_PDIFF)
+        tops.append(pr_y2 + NWELL_PDIFF)
+        wx = pr_x2 + NWELL_PDIFF + NWELL_S
+    cell_top = max(tops)
+    wells_x2 = wx - NWELL_S
+
+    # Cb at the right, its bottom plate (met3) stretched left to the bb trunk
+    wc, lc = nm(sizes["Cb"][0]), nm(sizes["Cb"][1])
+    cap_x = max(ring_x2, wells_x2) + CAPM_KEEP + 1000
+    cap_y = TAP_W + gap + CAPM_M3
+
+    if show_spans:
+        for z in zones:
+            for net, xs in z.xs.items():
+                print(f"{z.name:6} {net:5} {min(xs):7} {max(xs):7}")
+        print("capm x", cap_x, "ring_x2", ring_x2, "wells_x2", wells_x2, "top", cell_top)
+        return c
+
+    assert trunk_x["bb"] + TRUNK // 2 <= cap_x - CAPM_M3, "bb trunk runs under Cb"
+    cap = mim(c, cap_x, cap_y, wc, lc, plate=(cap_x - CAPM_M3 - trunk_x["bb"] + TRUNK // 2, 0, 0, 0))
+    ends = {net: [cell_top - 300] for net in BOOTSW_PORTS}
+    ends["bb"] = [cap_y + 500]
+    strap = cap[3] + CAPM_KEEP + 300      # the bt trunk's lower end stays 1.34 off the capm
+    ends["bt"] = [strap]
+    spans = trunks(c, zones, trunk_x, ends)
+    for net, (y1, y2) in spans.items():   # capm.11: only bb's met3 within 1.34 of the capm
+        near_y = y1 < cap[3] + CAPM_KEEP and y2 > cap[1] - CAPM_KEEP
+        near_x = trunk_x[net] + TRUNK // 2 > cap[0] - CAPM_KEEP
+        assert net == "bb" or not (near_x and near_y), f"trunk {net} is within 1.34 um of Cb"
+    xt = trunk_x["bt"]
+    via3(c, xt, strap)                     # top plate: met4 from Cb up and over to the bt trunk
+    c.box("m4", xt - 250, strap - 250, cap[0] + 1000, strap + 250)
+    c.box("m4", cap[0] + 500, cap[3] - 500, cap[0] + 1000, strap + 250)
+    for net in BOOTSW_PORTS:               # every port labelled at its trunk's top end
+        c.label("m3_label", net, trunk_x[net], spans[net][1] - 200)
+    for z in zones:
+        z.draw(c)
+    return c
+
+
+CELLS = {"ota1": ota1, "bootsw": bootsw}
+
+
 def main():
     args = sys.argv[1:]
     layout = db.Layout()
     layout.dbu = 0.001
     if args[0] == "--spans":
-        {"ota1": ota1}[args[1]](layout, show_spans=True)
+        CELLS[args[1]](layout, show_spans=True)
         return
     name, out = args
-    {"ota1": ota1}[name](layout)
+    CELLS[name](layout)
     layout.write(out)
 
 
