@@ -22,6 +22,9 @@
 * voltage or the supply: g - bb <= bt - bb = v(Cb) <= VDD while Mgt conducts, and Mgx clamps it
 * after. sw_ron prints every device's largest |Vds|, |Vgs| and |Vgd|, steady and on edges.
 * The nwell of Mct and Mgt sits on bt, the highest node.
+* Drawn by layout/draw.py: the benches simulate the extracted cell, whose wiring and Cb's
+* bottom plate to the substrate come from the extraction (the estimates of the wire on g, 1 fF,
+* and of Cb's bottom-plate parasitic, 3.5 fF, were dropped when the cell was drawn).
 * Internal nodes bt (Cb top), bb (Cb bottom), g (switch gate) and n keep these names: benches
 * reach them.
 
@@ -35,8 +38,6 @@ Xsw out g in vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 * the start of the phase and 0.71 VDD (1.40 V) at its end (sw_ron; the earlier 62 fF cell read
 * 1.38 V at ss_cold and 1.39 V at ff_hot on the same bench)
 XCb bt bb sky130_fd_pr__cap_mim_m3_1 W=5.8 L=5.8 MF=1
-* bottom-plate parasitic of Cb: 5% of 71 fF, an estimate (the MIM model has none)
-Cbbp bb vss 3.5f
 * bottom plate to vss while off, and the pull-down that starts the turn-off: 2 um so that it
 * overpowers Mib (0.42 um, gate still boosted) within a fraction of a ns and carries Cb and g down
 Xcb bb ckb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -61,6 +62,4 @@ Xnt n g bb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42
 * n to vdd while ck is low: 1 um against Mnt's 0.42/0.5 um, so n rises quickly at the falling
 * edge (0.7 um made the turn-off at ss_cold twice as slow in a sw_ron-type run)
 Xpn n ck vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire load estimate on the boosted gate net: 1 fF
-Cgw g vss 1f
 .ends bootsw

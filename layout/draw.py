@@ -271,6 +271,23 @@ def tie(c, x, y, net, direction):
     return (net, x, y + MCON // 2 + M1_MCON if direction == "up" else y - MCON // 2 - M1_MCON, direction)
 
 
+def tap_bar(c, kind, x, y1, y2, net, direction):
+    """A straight vertical tap, TAP_W wide from y1 to y2 with its left edge at x: p tap (psdm)
+    or n tap (nsdm; the caller's n-well encloses it by 0.18, difftap.10), licons along it, li
+    over them, and an mcon with met1 at its middle, returned as a connection like a stripe's."""
+    imp = "psdm" if kind == "p" else "nsdm"
+    c.box("tap", x, y1, x + TAP_W, y2)
+    c.box(imp, x - IMP, y1 - IMP, x + TAP_W + IMP, y2 + IMP)
+    xc, h = x + TAP_W // 2, LICON // 2
+    offs = fit(y2 - y1, LICON, LICON_S, 120)      # licon.7: tap passes licon by 0.12 at its ends
+    for off in offs:
+        c.box("licon", xc - h, y1 + off, xc + h, y1 + off + LICON)
+    lo, hi = y1 + offs[0] - LI_LICON, y1 + offs[-1] + LICON + LI_LICON
+    c.box("li", xc - h, lo, xc + h, hi)
+    yc = (lo + hi) // 2 // 5 * 5
+    return tie(c, xc, yc, net, direction)
+
+
 # ---- MIM capacitor -----------------------------------------------------------------------------
 def mim(c, x, y, w, l, plate=(0, 0, 0, 0)):
     """sky130_fd_pr__cap_mim_m3_1, capm w x l with its lower left corner at (x, y): the bottom
@@ -321,10 +338,10 @@ class Zone:
         for net, yt in self.at.items():
             xs = self.xs[net]
             t = self.trunk_xs.get(net)
-            lo = min(xs + ([t] if t is not None else []))
-            hi = max(xs + ([t] if t is not None else []))
-            lo -= (VIA2 // 2 + V2_END) if t == lo else (VIA1 // 2 + V1_END)
-            hi += (VIA2 // 2 + V2_END) if t == hi else (VIA1 // 2 + V1_END)
+            lo = min(x - VIA1 // 2 - V1_END for x in xs)
+            hi = max(x + VIA1 // 2 + V1_END for x in xs)
+            if t is not None:
+                lo, hi = min(lo, t - VIA2 // 2 - V2_END), max(hi, t + VIA2 // 2 + V2_END)
             lo, hi = lo // 5 * 5, -(-hi // 5) * 5
             c.box("m2", lo, yt - TRACK // 2, hi, yt + TRACK // 2)
             if t is not None:
@@ -573,7 +590,7 @@ BOOTSW_GATES = {"Msw": "g", "Mcb": "ckb", "Mgx": "n", "Mib": "g", "Mck": "ck", "
                 "Mct": "g", "Mgt": "n", "Mpn": "ck"}
 BOOTSW_PORTS = ["in", "out", "ck", "ckb", "vdd", "vss"]
 # trunk x positions (nm), by hand from the spans that --spans prints, 0.7 apart (all overlap)
-BOOTSW_TRUNKS = {"out": 500, "in": 1300, "g": 2000, "bt": 2700, "vdd": 3400, "n": 4300, "ck": 5000,
+BOOTSW_TRUNKS = {"out": 500, "in": 1300, "ck": 2000, "vdd": 2700, "n": 3400, "g": 4100, "bt": 7200,
                  "ckb": 10300, "vss": 11000, "bb": 11900}
 
 
@@ -614,35 +631,35 @@ def bootsw(layout, sizes=BOOTSW, gates=BOOTSW_GATES, trunk_x=None, show_spans=Fa
     z_n.take(c, tie(c, ring_x2 - m, ring_y2 - m, "vss", "down"))  # top right corner
     zones = [z_n]
 
-    # PMOS: two n-wells side by side over the NMOS ring, stripes and stubs down into one zone
-    # of tracks that runs through both (two zones at one height would merge their tracks)
-    wells = [("bt", [S("p", ["vdd", "Mct", "bt"], {"g": ("bot", "left")}, down("vdd", "bt")),
-                     S("p", ["bt", "Mgt", "g"], {"n": ("bot", "right")}, down("bt", "g"))]),
-             ("vdd", [S("p", ["n", "Mpn", "vdd"], {"ck": ("bot", "right")}, down("n", "vdd"))])]
-    pw_y1 = ring_y2 + 300
-    pr_y1 = pw_y1 + NWELL_PDIFF
-    z_p = Zone("p", pr_y1 + TAP_W + 300, [["vdd"], ["n"], ["bt", "ck"], ["g"]])
+    # PMOS: two small n-wells side by side over the NMOS ring, each a vertical n tap and its
+    # devices; stripes and stubs down into one zone of tracks under both wells. The wells are
+    # kept small: bt's well loads the boosted node (its junction to the substrate is Magic's
+    # largest capacitance on bt: 6 fF for the first drawing's ringed well of 28 um2).
+    wells = [("vdd", [S("p", ["n", "Mpn", "vdd"], {"ck": ("bot", "right")}, down("n", "vdd"))]),
+             ("bt", [S("p", ["vdd", "Mct", "bt"], {"g": ("bot", "right")}, down("vdd", "bt")),
+                     S("p", ["bt", "Mgt", "g"], {"n": ("bot", "right")}, down("bt", "g"))])]
+    z_p = Zone("p", ring_y2 + 100, [["vdd"], ["n"], ["bt", "ck"], ["g"]])
     zones.append(z_p)
-    y = z_p.y + z_p.height + bar + margin
+    y = z_p.y + z_p.height + bar + margin   # the diffusions' lower edge
     wx = 0
     tops = []
     for body, strips in wells:
-        pr_x1 = wx + NWELL_PDIFF
-        x = pr_x1 + TAP_W + gap
+        hw = max(s.w for s in strips)
+        tx = wx + NWELL_PDIFF
+        z_p.take(c, tap_bar(c, "n", tx, y, y + hw, body, "down"))
+        x = tx + TAP_W + 270 + IMP              # difftap.3 and the implants' edges apart
         for i, s in enumerate(strips):
             if i:
                 x += 1400 if s.left else 800
             for e in s.draw(c, x, y):
                 z_p.take(c, e)
             x += s.width
-        pr_x2 = x + gap + TAP_W
-        pr_y2 = y + max(s.w for s in strips) + ENDCAP + gap + TAP_W
-        m = tap_ring(c, "n", pr_x1, pr_y1, pr_x2, pr_y2)
-        z_p.take(c, tie(c, pr_x1 + m, pr_y1 + m, body, "up"))   # the well's tap, bottom left corner
-        c.box("nwell", wx, pw_y1, pr_x2 + NWELL_PDIFF, pr_y2 + NWELL_PDIFF)
-        tops.append(pr_y2 + NWELL_PDIFF)
-        wx = pr_x2 + NWELL_PDIFF + NWELL_S
-    cell_top = max(tops)
+        x2 = x - s.right + NWELL_PDIFF           # the last stub's poly may leave the well
+        c.box("nwell", wx, y - NWELL_PDIFF, x2, y + hw + NWELL_PDIFF)
+        tops.append(y + hw + ENDCAP)
+        wx = x2 + NWELL_S
+    assert y - NWELL_PDIFF - ring_y2 >= 300, "n-well too near the p-tap ring"
+    cell_top = max(tops) + 500
     wells_x2 = wx - NWELL_S
 
     # Cb at the right, its bottom plate (met3) stretched left to the bb trunk
