@@ -433,8 +433,9 @@ OTA1_TRUNKS = {
     "gn3": 17500, "vdd": 19200, "vbp": 20100, "vrp": 21800, "vcn": 22900, "gp": 34800,
 }
 # the tn well's trunks, from the left edge of the N booster's pair (which follows CC3, so that
-# they keep capm.11's 1.34 from it), 0.7 apart
-OTA1_TN_TRUNKS = {"vss": -200, "f5": 500, "tn": 1200, "a": 2600, "vrn": 3200}
+# they keep capm.11's 1.34 from it), 0.7 apart; vrn right of the pair's stubs, so that it clears a on
+# its way up to the cell's top edge
+OTA1_TN_TRUNKS = {"vss": -200, "f5": 500, "tn": 1200, "a": 2600, "vrn": 4100}
 
 
 def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
@@ -555,6 +556,9 @@ def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
 
     # ---------------- trunks, MIM straps, ports ----------------
     ends = {"vss": [cap_y + 500]}      # the vss trunk goes down into the joined bottom plates
+    cell_top = pr_y2 + NWELL_PDIFF
+    for net in OTA1_PORTS:             # every port's trunk runs up to the cell's top edge, where
+        ends.setdefault(net, []).append(cell_top - 300)  # the first integrator meets it
     strap = {}
     for net, cap in (("gp4", cap4), ("gn3", cap3)):
         strap[net] = cap[3] + CAPM_KEEP + 300  # the trunk's lower end stays 1.34 off the capm
@@ -572,7 +576,7 @@ def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
         c.box("m4", xt - 250, cap[3] - 500, xt + 250, yv + 250)
     for net in OTA1_PORTS:             # every port labelled on its met3 trunk, in this cell
         y1, y2 = spans[net]
-        c.label("m3_label", net, trunk_x[net], (y1 + y2) // 2 // 5 * 5)
+        c.label("m3_label", net, trunk_x[net], y2 - 200)
     for z in zones:
         z.draw(c)
     return c
