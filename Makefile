@@ -48,19 +48,22 @@ plots: demo
 	$(PY) docs/plot_gain.py build/plots/gain docs/plots/ota1_gain.png
 	cp build/demo/demo.png docs/plots/demo.png
 
-# The drawn cells' GDS, from the drawing script (never committed): build/gds/ota1.gds. Always
-# redrawn (it takes a second), so that a patched copy of the script is never judged on an old GDS.
-# The script needs KLayout's Python module: $PYTHON_EXE on this machine.
+# The drawn cells' GDS, from the drawing script (never committed): build/gds/CELL.gds for each
+# cell of DRAWN (ota1 and bootsw by layout/draw.py, int1sw by layout/int1sw.py, int1's assembly
+# by layout/int1.py, all through draw.py). Always redrawn (it takes seconds), so that a patched
+# copy of a script is never judged on an old GDS. The scripts need KLayout's Python module:
+# $PYTHON_EXE on this machine.
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN      := ota1 bootsw
+DRAWN      := ota1 bootsw int1
 layout:
 	@mkdir -p build/gds
 	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) layout/draw.py $$c build/gds/$$c.gds; echo "drew build/gds/$$c.gds"; done
 
-# The committed picture of ota1's layout (docs/plots/ota1_layout.png), drawn by
+# The committed pictures of the layouts (docs/plots/ota1_layout.png, int1_layout.png), drawn by
 # layout/plot_layout.py with KLayout's LayoutView from the GDS that `make layout` writes.
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/ota1.gds docs/plots/ota1_layout.png 1400
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/int1.gds docs/plots/int1_layout.png 700
 
 # One bench at one corner while designing, e.g. `make sim-ota1_dc CORNER=ss_cold`.
 CORNER ?= tt

@@ -700,7 +700,12 @@ def bootsw(layout, sizes=BOOTSW, gates=BOOTSW_GATES, trunk_x=None, show_spans=Fa
     return c
 
 
-CELLS = {"ota1": ota1, "bootsw": bootsw}
+def int1(layout):
+    import int1 as assembly   # layout/int1.py, beside this script
+    return assembly.draw_int1(layout)
+
+
+CELLS = {"ota1": ota1, "bootsw": bootsw, "int1": int1}
 
 
 def main():
