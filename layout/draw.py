@@ -16,6 +16,8 @@ import sys
 
 import klayout.db as db
 
+import int1sw  # the first integrator's capacitors and switches (layout/int1sw.py)
+
 # ---- device sizes, the one place they are set: W (um, all fingers), L (um), fingers ------------
 # They must equal cells/ota1.spice (LVS compares W and L within 1% after merging parallel fingers).
 OTA1 = {
@@ -562,7 +564,7 @@ def main():
         {"ota1": ota1}[args[1]](layout, show_spans=True)
         return
     name, out = args
-    {"ota1": ota1}[name](layout)
+    {"ota1": ota1, "int1sw": int1sw.draw_int1sw}[name](layout)
     layout.write(out)
 
 
