@@ -18,6 +18,8 @@ import sys
 
 import klayout.db as db
 
+import int1sw  # the first integrator's capacitors and switches (layout/int1sw.py)
+
 # ---- device sizes, the one place they are set: W (um, all fingers), L (um), fingers ------------
 # They must equal cells/ota1.spice (LVS compares W and L within 1% after merging parallel fingers).
 OTA1 = {
@@ -705,7 +707,8 @@ def int1(layout):
     return assembly.draw_int1(layout)
 
 
-CELLS = {"ota1": ota1, "bootsw": bootsw, "int1": int1}
+CELLS = {"ota1": ota1, "bootsw": bootsw, "int1": int1,
+         "int1sw": lambda layout: int1sw.draw_int1sw(layout)}  # layout/int1sw.py
 
 
 def main():
