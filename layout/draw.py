@@ -18,7 +18,6 @@ import sys
 
 import klayout.db as db
 
-import int1sw  # the first integrator's capacitors and switches (layout/int1sw.py)
 
 # ---- device sizes, the one place they are set: W (um, all fingers), L (um), fingers ------------
 # They must equal cells/ota1.spice (LVS compares W and L within 1% after merging parallel fingers).
@@ -708,7 +707,7 @@ def int1(layout):
 
 
 CELLS = {"ota1": ota1, "bootsw": bootsw, "int1": int1,
-         "int1sw": lambda layout: int1sw.draw_int1sw(layout)}  # layout/int1sw.py
+         "int1sw": lambda layout: __import__("int1sw").draw_int1sw(layout)}  # layout/int1sw.py
 
 
 def main():
