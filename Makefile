@@ -54,7 +54,7 @@ plots: demo
 # copy of a script is never judged on an old GDS. The scripts need KLayout's Python module:
 # $PYTHON_EXE on this machine.
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN      := ota1 bootsw int1
+DRAWN      := ota1 bootsw int1sw int1
 layout:
 	@mkdir -p build/gds
 	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) layout/draw.py $$c build/gds/$$c.gds; echo "drew build/gds/$$c.gds"; done
