@@ -224,7 +224,7 @@ def child_int1sw(layout):
 
 
 # ---- the assembly ------------------------------------------------------------------------------
-N_TRACKS, S_TRACKS, W_TRACKS = 30, 24, 24     # by hand; assign() asserts that each suffices
+N_TRACKS, S_TRACKS, W_TRACKS = 18, 14, 14     # by hand, two or three spare; assign() asserts that each suffices
 
 
 def draw_int1(layout):
