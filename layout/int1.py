@@ -216,11 +216,13 @@ def standin_int1sw(layout):
 
 
 def child_int1sw(layout):
+    """int1sw's cell (klayout.db.Cell), from layout/int1sw.py, or the stand-in."""
     try:
         import int1sw
     except ImportError:
-        return standin_int1sw(layout)
-    return int1sw.draw_int1sw(layout)
+        return standin_int1sw(layout).cell
+    cell = int1sw.draw_int1sw(layout)
+    return getattr(cell, "cell", cell)
 
 
 # ---- the assembly ------------------------------------------------------------------------------
@@ -231,7 +233,7 @@ def draw_int1(layout):
     c = draw.Cell(layout, "int1")
     ota = draw.ota1(layout).cell
     bsw = draw.bootsw(layout).cell
-    sw = child_int1sw(layout).cell
+    sw = child_int1sw(layout)
     ob, bb, sb = ota.bbox(), bsw.bbox(), sw.bbox()
 
     def place(child, rot, x, y):
