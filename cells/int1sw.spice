@@ -9,9 +9,9 @@
 *   ckdp ckdpb     p2d AND d and its complement: vrefp to ap, vrefn to an
 *   ckdn ckdnb     p2d AND db and its complement: vrefp to an, vrefn to ap
 *   p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
-* vinp, vinn, vrefp, vcm, p1d, p1db, p2, p2b, p2db, ckdpb and ckdnb reach only the bootstrapped
-* switches that int1 places beside this cell; here they carry the wire-load estimates of those
-* long lines.
+* vinp, vinn, vrefp, vcm, p1d, p1db, p2, p2b and p2db reach only the bootstrapped switches that
+* int1 places beside this cell: no device here uses them (the drawing labels them on pads at its
+* edges).
 *
 * Per half (n mirrors p, with the references swapped by ckdp/ckdn):
 *   phase 1: a = vin (bootsw, p1d), x = vcm (bootsw, p1), gn = out (Maz), gp = vp1 (Mgp, Mgpp),
@@ -22,9 +22,12 @@
 * four units so that Cs1/Ci1 keeps its ratio (edges included). Every capacitor here is 1.5 times
 * its first size (Cs1 was 1 pF), with ota1's main branch: the integrating phase's noise estimate
 * (int1_noise) implied 88.4 dB of dynamic range at ff_hot with the first sizes, under the 89 dB
-* that the design review asks for before drawing, and the sampled OTA noise goes as 1/C. Every bottom plate sits on the
-* driven side (a, y1, x for the coupling caps, cm for the CMFB caps) and has a 5% parasitic to
-* vss (an estimate: the MIM model has none).
+* that the design review asks for before drawing, and the sampled OTA noise goes as 1/C. Every
+* bottom plate sits on the driven side (a, y1, x for the coupling caps, cm for the CMFB caps).
+* Drawn (layout/int1sw.py): the estimated bottom-plate capacitors (5% of C to vss; the MIM model
+* has none) and the wire-load estimates are gone from this schematic, as LVS refuses ideal
+* capacitors; the bottom plates' and wires' capacitance comes from the extracted netlist, which
+* every bench that lists int1sw's layout simulates.
 
 .subckt int1sw vinp vinn vrefp vrefn vcm vp1 d db ap an xp xn gnp gnn gpp gpn outp outn
 + y1p y1n cmp cmn ckdp ckdpb ckdn ckdnb p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
@@ -33,38 +36,30 @@
 * Cs1: 1.5 pF (kT/C 5.7e-11 V^2 in band at 125 C, under the architecture's Noise budget of
 * 8.6e-11 for 1 pF, which leaves room for the OTA's share), bottom on ap
 XCs1p xp ap sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
-Cs1pb ap vss 75f
 * Ci1: 6 pF = four 1.5 pF units (c1 = 1/4), bottom on y1p
 XCi1p1 xp y1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
 XCi1p2 xp y1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
 XCi1p3 xp y1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
 XCi1p4 xp y1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
-Ci1pb y1p vss 300f
 * Ccn, Ccp: 0.75 pF each (half of Cs1: several times ota1's gate capacitance, so x reaches the
 * gates with little loss), carry both inverter gates with x; bottom on x (the driving side)
 XCcnp gnp xp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 XCcpp gpp xp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
-Cccpb xp vss 75f
 * CMFB: 0.375 pF from cmp to each x, 0.375 pF from cmn to each x (2 Cm / Ci1 = 1/8 of a
 * common-mode error removed a cycle); bottom on the cm node
 XCmpp xp cmp sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
 XCmpn xn cmp sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
-Ccmpb cmp vss 37.5f
 
 *** capacitors, n half
 XCs1n xn an sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
-Cs1nb an vss 75f
 XCi1n1 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
 XCi1n2 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
 XCi1n3 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
 XCi1n4 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
-Ci1nb y1n vss 300f
 XCcnn gnn xn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 XCcpn gpn xn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
-Cccnb xn vss 75f
 XCmnp xp cmn sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
 XCmnn xn cmn sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
-Ccmnb cmn vss 37.5f
 
 *** reference low: vrefn (0.41 to 0.59 V) to a, plain nfet, Vgs >= 1.2 V
 * 2 um / 0.15 um: about 1 kOhm at ss_cold, small against the OTA's settling in phase 2
@@ -107,31 +102,4 @@ Xpdn2 ckdnb db vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 Xidnn ckdn ckdnb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xidnp ckdn ckdnb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-*** wire-load estimates (a few fF each, to vss)
-* summing nodes: short by design, 2 fF each
-Cwxp xp vss 2f
-Cwxn xn vss 2f
-* integrator outputs run to INT2 and the adder: 10 fF each
-Cwy1p y1p vss 10f
-Cwy1n y1n vss 10f
-* input, reference and common-mode lines across the capacitor array: 5 fF each
-Cwvinp vinp vss 5f
-Cwvinn vinn vss 5f
-Cwvrp vrefp vss 5f
-Cwvrn vrefn vss 5f
-Cwvcm vcm vss 5f
-Cwvp1 vp1 vss 5f
-* phase lines along the switches: 5 fF each
-Cwp1 p1 vss 5f
-Cwp1b p1b vss 5f
-Cwp1d p1d vss 5f
-Cwp1db p1db vss 5f
-Cwp2 p2 vss 5f
-Cwp2b p2b vss 5f
-Cwp2d p2d vss 5f
-Cwp2db p2db vss 5f
-Cwckdp ckdp vss 3f
-Cwckdpb ckdpb vss 3f
-Cwckdn ckdn vss 3f
-Cwckdnb ckdnb vss 3f
 .ends int1sw

@@ -54,7 +54,8 @@ import klayout.db as db
 
 import draw
 from draw import (Cell, Strip, Zone, mim, nm, tap_ring, tie, trunks, via2, via3, BAR_GAP, BAR_H,
-                  CAPM_KEEP, ENDCAP, MIM_GAP, NPC_LICON, POLY_LICON, TAP_W, NWELL_PDIFF, TRUNK)
+                  CAPM_KEEP, ENDCAP, LICON, MIM_GAP, NPC_LICON, POLY_LICON, SD, TAP_W, NWELL_PDIFF,
+                  TRUNK)
 
 draw.LAYER.setdefault("m4_label", (71, 5))
 draw.LAYER.setdefault("m2_label", (69, 5))
@@ -130,10 +131,12 @@ def swap(net):
     return {"xp": "xn", "xn": "xp", "y1p": "y1n", "y1n": "y1p", "ap": "an", "an": "ap"}.get(net, net)
 
 
-def box_m3_via2(c, x, y, w=400, h=400):
-    """A via2 at (x, y) with met2 and met3 pads round it."""
+def box_m3_via2(c, x, y, w=400, h=800, w2=None, h2=None):
+    """A via2 at (x, y) with a met3 pad w x h round it (0.24 um2, m3.6) and a met2 pad w2 x h2
+    (default the same)."""
+    w2, h2 = w2 or w, h2 or h
     via2(c, x, y)
-    c.box("m2", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+    c.box("m2", x - w2 // 2, y - h2 // 2, x + w2 // 2, y + h2 // 2)
     c.box("m3", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
 
 
@@ -265,7 +268,7 @@ def draw_int1sw(layout):
         m = Mirror(c, flip)
         for net in ("gnp", "gpp"):          # the tracks' via stacks onto the met4 lines
             yt = z.at[name(net, flip)]
-            box_m3_via2(m, LINE[net], yt)
+            box_m3_via2(m, LINE[net], yt, 400, 800, 800, 300)
             via3(m, LINE[net], yt)
 
     # ---------------- lines to the north edge ----------------
@@ -409,6 +412,13 @@ def group(c, flip, devices, x0, y0, order, trunk_nets, extend, trunk_end, levels
         x += TAP_W + gap
         for i, st in enumerate(row):
             ends += st.draw(m, x, y_top - st.w)
+            # the gate's poly contact on its bar: a gate of 0.15 is narrower than the contact, and
+            # the bar starts at the gate's left edge, so poly is added 0.08 past the contact there
+            # (licon.8a, in the bar's direction; the bar gives more to the right)
+            l_g = st.gates[0][2]
+            xc = x + st.left + SD + l_g // 2
+            yb = y_top + BAR_GAP
+            m.box("poly", xc - LICON // 2 - 80, yb, xc, yb + BAR_H)
             x += st.width + (800 if i < len(row) - 1 else 0)
         x += gap + TAP_W
         if kind == "n":
