@@ -118,7 +118,8 @@ CH = 2400                       # the summing-node channel: capm edges at -CH an
 XP_BUS = (-CH + CAPM_KEEP, -CH + CAPM_KEEP + 500)   # xp bus, met3, 1.4 from the MIMs
 XN_BUS = (-XP_BUS[1], -XP_BUS[0])
 XW = -CH - BIG                  # west edge of the big column's MIMs
-SPINE = {"y1n": XW - 1100, "ap": XW - 1800, "vss": XW - 2500, "y1p": XW - 3200}  # met2, 0.4 wide
+SPINE = {"y1n": XW - 1100, "ap": XW - 1800, "vss": XW - 2500, "vdd": XW - 3200,
+         "y1p": XW - 3900}       # met2, 0.4 wide
 SPINE_W = 400
 CC_W = -CH - CC                 # west edge of Ccn/Ccp
 LINE = {"gnp": CC_W - 1000, "gpp": CC_W - 1800, "cmp": CC_W - 3000}   # gn, gp met4; cmp met3
@@ -192,7 +193,7 @@ def measure(devices, order, trunk_nets):
 
 
 NORTH_ORDER = ["vss", "vdd", "p1", "p1b", "vp1", "gpp", "gnp", "outp"]
-SOUTH_ORDER = ["vss", "vdd", "vrefn", "p2d", "ap", "ckdn", "ckdnb", "db", "ndn"]
+SOUTH_ORDER = ["vdd", "vss", "vrefn", "p2d", "ap", "ckdn", "ckdnb", "db", "ndn"]
 NORTH_TRUNKS_P = ["outp", "p1", "p1b", "vp1", "vdd"]
 NORTH_TRUNKS_N = ["outp"]
 SOUTH_TRUNKS_P = ["ap", "vrefn", "p2d", "db", "ckdn", "ckdnb", "vss", "vdd"]
@@ -214,7 +215,8 @@ def draw_int1sw(layout):
     levels = None
     for flip in (False, True):
         tn = SOUTH_TRUNKS_N if flip else SOUTH_TRUNKS_P
-        ext = {"ap": [SPINE["ap"]], "vss": [SPINE["vss"], 0], "vdd": [0], "p2d": [0], "vrefn": [0]}
+        ext = {"ap": [SPINE["ap"]], "vss": [SPINE["vss"], 0], "vdd": [SPINE["vdd"], 0],
+               "p2d": [0], "vrefn": [0]}
         zs[flip] = group(c, flip, SOUTH_P, x_s, y_s, SOUTH_ORDER, tn, ext, 0, levels)
         levels = zs[flip][4]
     for flip in (False, True):
@@ -257,7 +259,7 @@ def draw_int1sw(layout):
     for flip in (False, True):
         tn = NORTH_TRUNKS_N if flip else NORTH_TRUNKS_P
         ext = {"gnp": [LINE["gnp"]], "gpp": [LINE["gpp"]], "vss": [SPINE["vss"], 0],
-               "vdd": [0], "p1": [0], "p1b": [0], "vp1": [0]}
+               "vdd": [SPINE["vdd"], 0], "p1": [0], "p1b": [0], "vp1": [0]}
         zn[flip] = group(c, flip, NORTH_P, x_n, y_n, NORTH_ORDER, tn, ext, y_edge, levels)
         levels = zn[flip][4]
     for flip in (False, True):
@@ -302,7 +304,8 @@ def draw_int1sw(layout):
         m = Mirror(c, flip)
         spine_y = {
             "y1n": (y_l1 if flip else y_l2, row_y(4)), "ap": (z_s.at["ap"], row_y(3)),
-            "vss": (z_s.at["vss"], z_n.at["vss"]), "y1p": (y_l2 if flip else y_l1, y_edge - 600),
+            "vss": (z_s.at["vss"], z_n.at["vss"]), "vdd": (z_s.at["vdd"], z_n.at["vdd"]),
+            "y1p": (y_l2 if flip else y_l1, y_edge - 600),
         }
         for net, (lo, hi) in spine_y.items():
             x = SPINE[net]
@@ -322,6 +325,9 @@ def draw_int1sw(layout):
         labels.append(("m3_label", net, x, y_edge - 300))
     for layer, text, x, y in labels:
         c.label(layer, text, x, y)
+    # the origin to the cell's lower left corner
+    bb = c.cell.bbox()
+    c.cell.transform(db.Trans(-bb.left, -bb.bottom))
     return c
 
 
