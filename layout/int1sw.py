@@ -28,12 +28,16 @@ Plan, north at the top (the OTA side), south the input and reference side:
     SW, SE      reference-low switch Xrn and the gating logic of the clock it takes (ckdn on the
                 p side, where Xrnp uses it; ckdp on the n side), p2d and vrefn crossing between them
 
-Common centroid: each side's four Ci1 units have their centroid at the array's centre, and the two
-Cs1 units are placed symmetrically about it, so a linear gradient cancels in Ci1p against Ci1n and
-in Cs1p against Cs1n, and in Ci1/Cs1 it leaves an error of opposite sign on the two sides (half the
-column pitch of gradient). The array is symmetric under a half turn that swaps p and n. Every
-active unit has the same surroundings: the summing-node channel on one side, the bottom-plate
-channel on the other, a unit or a dummy 1.5 um above and below. Ccn, Ccp and Cm are matched as
+Common centroid: each side's four Ci1 units have their centroid at the array's centre (two in
+each column, at rows symmetric about the middle one), so a linear gradient in either direction
+cancels in Ci1p against Ci1n. Cs1p and Cs1n, one unit each, stand side by side in the middle row,
+symmetric about the centre: a gradient across the columns gives them errors of equal size and
+opposite sign (16 um, half the column pitch, of gradient), and so Ci1/Cs1 errors of opposite sign
+on the two sides, which cancel to first order in the differential gain; a gradient along the
+columns cancels in all of them. The array is symmetric under a half turn that swaps p and n, and
+under the mirror about the axis that swaps them. Every active unit has the same surroundings: the
+summing-node channel on one side, the bottom-plate channel on the other, a unit or a dummy 1.5 um
+above and below; so dummies stand only at the columns' ends. Ccn, Ccp and Cm are matched as
 mirror pairs across the channel (p side against n side).
 
 Summing nodes: xp and xn run as two met3 buses in the channel between the columns, 1.4 um from
@@ -43,10 +47,22 @@ crosses the other bus where it must. No clock runs along the channel; p1, p1b an
 the north end in met2.
 
 Bottom plates: met3 tabs into the outer channels, met2 spines there (west, from the array out:
-y1n, ap, vss, y1p; the east side mirrored with n and p swapped), met3 links across the south.
+y1n, ap, vss, vdd, y1p; the east side mirrored with n and p swapped), met3 links across the
+south for y1. The vss and vdd spines join the north and south groups on each side (vss also
+takes the dummies); the groups' shared tracks join the two sides.
 
-Cell size and pins: see SIZE and PINS below (printed by `--pins`), in um with the origin at the
-cell's lower left corner.
+Size: 67.58 x 297.23 um (20,087 um2), origin at the lower left corner, axis at x = 33.79.
+Pins (label text = port), x in um; north labels at y = 296.73 (y1p, y1n at 296.43), on met3
+except gnp gnn gpp gpn on met4 (the Cc top-plate lines):
+    y1p 0.25  cmp 9.18  gpp 10.38  gnp 11.18  p2b 17.965  p2 18.765  outp 19.965  p1 20.665
+    p1b 21.365  vp1 22.065  vdd 22.765  xp 33.04  xn 34.54  outn 47.615  gnn 56.4  gpn 57.2
+    cmn 58.4  y1n 67.33
+south labels at y = 0.5, all on met3 trunks or pads reaching the edge:
+    p2db 3.485  p1db 4.285  p1d 5.085  vcm 5.885  vrefp 6.685  vinn 7.485  vinp 8.285  ap 9.485
+    vrefn 10.185  p2d 10.885  db 11.585  ckdn 12.285  ckdnb 12.985  vss 13.685  vdd 14.385
+    ckdpb 55.995  ckdp 56.695  d 57.395  an 58.095
+vdd is labelled twice (north and south), on one net. vinp vinn vrefp vcm p1d p1db p2 p2b p2db are
+pads alone: no device of this cell uses them (int1's bootstrapped switches do).
 """
 import sys
 
