@@ -34,8 +34,9 @@ cancels in Ci1p against Ci1n. Cs1p and Cs1n, one unit each, stand side by side i
 symmetric about the centre: a gradient across the columns gives them errors of equal size and
 opposite sign (16 um, half the column pitch, of gradient), and so Ci1/Cs1 errors of opposite sign
 on the two sides, which cancel to first order in the differential gain; a gradient along the
-columns cancels in all of them. The array is symmetric under a half turn that swaps p and n, and
-under the mirror about the axis that swaps them. Every active unit has the same surroundings: the
+columns cancels in all of them. The plan (which unit is which) is symmetric under a half turn
+that swaps p and n and under the mirror about the axis that swaps them; the drawing (straps
+included) under the half turn. Every active unit has the same surroundings: the
 summing-node channel on one side, the bottom-plate channel on the other, a unit or a dummy 1.5 um
 above and below; so dummies stand only at the columns' ends. Ccn, Ccp and Cm are matched as
 mirror pairs across the channel (p side against n side).
