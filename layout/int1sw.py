@@ -28,12 +28,17 @@ Plan, north at the top (the OTA side), south the input and reference side:
     SW, SE      reference-low switch Xrn and the gating logic of the clock it takes (ckdn on the
                 p side, where Xrnp uses it; ckdp on the n side), p2d and vrefn crossing between them
 
-Common centroid: each side's four Ci1 units have their centroid at the array's centre, and the two
-Cs1 units are placed symmetrically about it, so a linear gradient cancels in Ci1p against Ci1n and
-in Cs1p against Cs1n, and in Ci1/Cs1 it leaves an error of opposite sign on the two sides (half the
-column pitch of gradient). The array is symmetric under a half turn that swaps p and n. Every
-active unit has the same surroundings: the summing-node channel on one side, the bottom-plate
-channel on the other, a unit or a dummy 1.5 um above and below. Ccn, Ccp and Cm are matched as
+Common centroid: each side's four Ci1 units have their centroid at the array's centre (two in
+each column, at rows symmetric about the middle one), so a linear gradient in either direction
+cancels in Ci1p against Ci1n. Cs1p and Cs1n, one unit each, stand side by side in the middle row,
+symmetric about the centre: a gradient across the columns gives them errors of equal size and
+opposite sign (16 um, half the column pitch, of gradient), and so Ci1/Cs1 errors of opposite sign
+on the two sides, which cancel to first order in the differential gain; a gradient along the
+columns cancels in all of them. The plan (which unit is which) is symmetric under a half turn
+that swaps p and n and under the mirror about the axis that swaps them; the drawing (straps
+included) under the half turn. Every active unit has the same surroundings: the
+summing-node channel on one side, the bottom-plate channel on the other, a unit or a dummy 1.5 um
+above and below; so dummies stand only at the columns' ends. Ccn, Ccp and Cm are matched as
 mirror pairs across the channel (p side against n side).
 
 Summing nodes: xp and xn run as two met3 buses in the channel between the columns, 1.4 um from
@@ -43,10 +48,22 @@ crosses the other bus where it must. No clock runs along the channel; p1, p1b an
 the north end in met2.
 
 Bottom plates: met3 tabs into the outer channels, met2 spines there (west, from the array out:
-y1n, ap, vss, y1p; the east side mirrored with n and p swapped), met3 links across the south.
+y1n, ap, vss, vdd, y1p; the east side mirrored with n and p swapped), met3 links across the
+south for y1. The vss and vdd spines join the north and south groups on each side (vss also
+takes the dummies); the groups' shared tracks join the two sides.
 
-Cell size and pins: see SIZE and PINS below (printed by `--pins`), in um with the origin at the
-cell's lower left corner.
+Size: 67.58 x 297.23 um (20,087 um2), origin at the lower left corner, axis at x = 33.79.
+Pins (label text = port), x in um; north labels at y = 296.73 (y1p, y1n at 296.43), on met3
+except gnp gnn gpp gpn on met4 (the Cc top-plate lines):
+    y1p 0.25  cmp 9.18  gpp 10.38  gnp 11.18  p2b 17.965  p2 18.765  outp 19.965  p1 20.665
+    p1b 21.365  vp1 22.065  vdd 22.765  xp 33.04  xn 34.54  outn 47.615  gnn 56.4  gpn 57.2
+    cmn 58.4  y1n 67.33
+south labels at y = 0.5, all on met3 trunks or pads reaching the edge:
+    p2db 3.485  p1db 4.285  p1d 5.085  vcm 5.885  vrefp 6.685  vinn 7.485  vinp 8.285  ap 9.485
+    vrefn 10.185  p2d 10.885  db 11.585  ckdn 12.285  ckdnb 12.985  vss 13.685  vdd 14.385
+    ckdpb 55.995  ckdp 56.695  d 57.395  an 58.095
+vdd is labelled twice (north and south), on one net. vinp vinn vrefp vcm p1d p1db p2 p2b p2db are
+pads alone: no device of this cell uses them (int1's bootstrapped switches do).
 """
 import sys
 
@@ -54,7 +71,8 @@ import klayout.db as db
 
 import draw
 from draw import (Cell, Strip, Zone, mim, nm, tap_ring, tie, trunks, via2, via3, BAR_GAP, BAR_H,
-                  CAPM_KEEP, ENDCAP, MIM_GAP, NPC_LICON, POLY_LICON, TAP_W, NWELL_PDIFF, TRUNK)
+                  CAPM_KEEP, ENDCAP, LICON, MIM_GAP, NPC_LICON, POLY_LICON, SD, TAP_W, NWELL_PDIFF,
+                  TRUNK)
 
 draw.LAYER.setdefault("m4_label", (71, 5))
 draw.LAYER.setdefault("m2_label", (69, 5))
@@ -117,7 +135,8 @@ CH = 2400                       # the summing-node channel: capm edges at -CH an
 XP_BUS = (-CH + CAPM_KEEP, -CH + CAPM_KEEP + 500)   # xp bus, met3, 1.4 from the MIMs
 XN_BUS = (-XP_BUS[1], -XP_BUS[0])
 XW = -CH - BIG                  # west edge of the big column's MIMs
-SPINE = {"y1n": XW - 1100, "ap": XW - 1800, "vss": XW - 2500, "y1p": XW - 3200}  # met2, 0.4 wide
+SPINE = {"y1n": XW - 1100, "ap": XW - 1800, "vss": XW - 2500, "vdd": XW - 3200,
+         "y1p": XW - 3900}       # met2, 0.4 wide
 SPINE_W = 400
 CC_W = -CH - CC                 # west edge of Ccn/Ccp
 LINE = {"gnp": CC_W - 1000, "gpp": CC_W - 1800, "cmp": CC_W - 3000}   # gn, gp met4; cmp met3
@@ -130,10 +149,12 @@ def swap(net):
     return {"xp": "xn", "xn": "xp", "y1p": "y1n", "y1n": "y1p", "ap": "an", "an": "ap"}.get(net, net)
 
 
-def box_m3_via2(c, x, y, w=400, h=400):
-    """A via2 at (x, y) with met2 and met3 pads round it."""
+def box_m3_via2(c, x, y, w=400, h=800, w2=None, h2=None):
+    """A via2 at (x, y) with a met3 pad w x h round it (0.24 um2, m3.6) and a met2 pad w2 x h2
+    (default the same)."""
+    w2, h2 = w2 or w, h2 or h
     via2(c, x, y)
-    c.box("m2", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+    c.box("m2", x - w2 // 2, y - h2 // 2, x + w2 // 2, y + h2 // 2)
     c.box("m3", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
 
 
@@ -189,7 +210,7 @@ def measure(devices, order, trunk_nets):
 
 
 NORTH_ORDER = ["vss", "vdd", "p1", "p1b", "vp1", "gpp", "gnp", "outp"]
-SOUTH_ORDER = ["vss", "vdd", "vrefn", "p2d", "ap", "ckdn", "ckdnb", "db", "ndn"]
+SOUTH_ORDER = ["vdd", "vss", "vrefn", "p2d", "ap", "ckdn", "ckdnb", "db", "ndn"]
 NORTH_TRUNKS_P = ["outp", "p1", "p1b", "vp1", "vdd"]
 NORTH_TRUNKS_N = ["outp"]
 SOUTH_TRUNKS_P = ["ap", "vrefn", "p2d", "db", "ckdn", "ckdnb", "vss", "vdd"]
@@ -211,7 +232,8 @@ def draw_int1sw(layout):
     levels = None
     for flip in (False, True):
         tn = SOUTH_TRUNKS_N if flip else SOUTH_TRUNKS_P
-        ext = {"ap": [SPINE["ap"]], "vss": [SPINE["vss"], 0], "vdd": [0], "p2d": [0], "vrefn": [0]}
+        ext = {"ap": [SPINE["ap"]], "vss": [SPINE["vss"], 0], "vdd": [SPINE["vdd"], 0],
+               "p2d": [0], "vrefn": [0]}
         zs[flip] = group(c, flip, SOUTH_P, x_s, y_s, SOUTH_ORDER, tn, ext, 0, levels)
         levels = zs[flip][4]
     for flip in (False, True):
@@ -254,7 +276,7 @@ def draw_int1sw(layout):
     for flip in (False, True):
         tn = NORTH_TRUNKS_N if flip else NORTH_TRUNKS_P
         ext = {"gnp": [LINE["gnp"]], "gpp": [LINE["gpp"]], "vss": [SPINE["vss"], 0],
-               "vdd": [0], "p1": [0], "p1b": [0], "vp1": [0]}
+               "vdd": [SPINE["vdd"], 0], "p1": [0], "p1b": [0], "vp1": [0]}
         zn[flip] = group(c, flip, NORTH_P, x_n, y_n, NORTH_ORDER, tn, ext, y_edge, levels)
         levels = zn[flip][4]
     for flip in (False, True):
@@ -265,7 +287,7 @@ def draw_int1sw(layout):
         m = Mirror(c, flip)
         for net in ("gnp", "gpp"):          # the tracks' via stacks onto the met4 lines
             yt = z.at[name(net, flip)]
-            box_m3_via2(m, LINE[net], yt)
+            box_m3_via2(m, LINE[net], yt, 400, 800, 800, 300)
             via3(m, LINE[net], yt)
 
     # ---------------- lines to the north edge ----------------
@@ -299,7 +321,8 @@ def draw_int1sw(layout):
         m = Mirror(c, flip)
         spine_y = {
             "y1n": (y_l1 if flip else y_l2, row_y(4)), "ap": (z_s.at["ap"], row_y(3)),
-            "vss": (z_s.at["vss"], z_n.at["vss"]), "y1p": (y_l2 if flip else y_l1, y_edge - 600),
+            "vss": (z_s.at["vss"], z_n.at["vss"]), "vdd": (z_s.at["vdd"], z_n.at["vdd"]),
+            "y1p": (y_l2 if flip else y_l1, y_edge - 600),
         }
         for net, (lo, hi) in spine_y.items():
             x = SPINE[net]
@@ -319,6 +342,9 @@ def draw_int1sw(layout):
         labels.append(("m3_label", net, x, y_edge - 300))
     for layer, text, x, y in labels:
         c.label(layer, text, x, y)
+    # the origin to the cell's lower left corner
+    bb = c.cell.bbox()
+    c.cell.transform(db.Trans(-bb.left, -bb.bottom))
     return c
 
 
@@ -409,6 +435,13 @@ def group(c, flip, devices, x0, y0, order, trunk_nets, extend, trunk_end, levels
         x += TAP_W + gap
         for i, st in enumerate(row):
             ends += st.draw(m, x, y_top - st.w)
+            # the gate's poly contact on its bar: a gate of 0.15 is narrower than the contact, and
+            # the bar starts at the gate's left edge, so poly is added 0.08 past the contact there
+            # (licon.8a, in the bar's direction; the bar gives more to the right)
+            l_g = st.gates[0][2]
+            xc = x + st.left + SD + l_g // 2
+            yb = y_top + BAR_GAP
+            m.box("poly", xc - LICON // 2 - 80, yb, xc, yb + BAR_H)
             x += st.width + (800 if i < len(row) - 1 else 0)
         x += gap + TAP_W
         if kind == "n":
