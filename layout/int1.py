@@ -58,6 +58,18 @@ WEST = [("Xcsp", "outp", "cmp", "p2", "p2b"), ("Xcrp", "vcm", "cmp", "p1", "p1b"
 EAST = [("Xcsn", "outn", "cmn", "p2", "p2b"), ("Xcrn", "vcm", "cmn", "p1", "p1b"),
         ("Xon", "outn", "y1n", "p2", "p2b"), ("Xxrn", "vcm", "xn", "p1", "p1b"),
         ("Xrpn", "vrefp", "an", "ckdn", "ckdnb"), ("Xsin", "vinn", "an", "p1d", "p1db")]
+# each half's net and the other half's (the mirror image's) net
+TWIN = dict(p for a, b in [("gnp", "gnn"), ("gpp", "gpn"), ("otap", "otan"), ("outp", "outn"),
+                           ("cmp", "cmn"), ("xp", "xn"), ("y1p", "y1n"), ("ap", "an"),
+                           ("vinp", "vinn"), ("ckdp", "ckdn"), ("ckdpb", "ckdnb"), ("d", "db")]
+            for p in ((a, b), (b, a)))
+
+
+def canonical(net):
+    """The p half's name of a net (its own name where it has no twin), for ordering."""
+    return min(net, TWIN.get(net, net))
+
+
 # ota1's ports as int1 names them, p half and n half
 OTA_P = {"gn": "gnp", "gp": "gpp", "out": "otap"}
 OTA_N = {"gn": "gnn", "gp": "gpn", "out": "otan"}
@@ -97,8 +109,8 @@ class Channel:
     it. Each connection is (net, along, side, start): a drop at coordinate 'along' coming from
     side "lo" or "hi", in met3 from 'start' (the port's end, or a riser's turn) to the track."""
 
-    def __init__(self, name, orient, lo, n_tracks):
-        self.name, self.orient, self.lo, self.n = name, orient, lo, n_tracks
+    def __init__(self, name, orient, lo, n_tracks, from_hi=False):
+        self.name, self.orient, self.lo, self.n, self.from_hi = name, orient, lo, n_tracks, from_hi
         self.hi = lo + n_tracks * PITCH
         self.conns = []
         self.ends = []                          # (net, along): a track's end with no drop
@@ -109,51 +121,72 @@ class Channel:
     def nets(self):
         return sorted({c[0] for c in self.conns} | {e[0] for e in self.ends})
 
-    def assign(self, order=None):
-        """Tracks: packed by span from the lo edge, under the drops' order constraints."""
+    def extent(self, lo, hi):
+        """A track's metal along the channel for drops from lo to hi: the met4 landings at its
+        ends, and at least 0.8 long (m4.4a: a lone drop's track is a short wire)."""
+        a1, a2 = lo - PAD4 // 2, hi + PAD4 // 2
+        if a2 - a1 < 800:
+            a1, a2 = a1 - (800 - (a2 - a1)) // 2, a2 + (800 - (a2 - a1)) // 2
+        return a1 // 5 * 5, -(-a2 // 5) * 5
+
+    def assign(self):
+        """Tracks: packed by span from the near edge (lo, or hi where from_hi), under the drops'
+        order constraints; a net and its twin (the other half's net, TWIN) share a track where
+        their spans allow, so that the two halves' wiring is the mirror image of each other."""
         span = {}
         for net, a in [(n, a) for n, a, _, _ in self.conns] + self.ends:
             lo, hi = span.get(net, (a, a))
             span[net] = (min(lo, a), max(hi, a))
-        near = WIRE + 300                    # two drops closer than this would touch
-        below = {net: set() for net in span}  # below[n]: nets whose track must be nearer lo than n's
+        ext = {net: self.extent(*sp) for net, sp in span.items()}
+        near_side = "hi" if self.from_hi else "lo"
+        close = WIRE + 300                   # two drops closer than this would touch
+        below = {net: set() for net in span}  # below[n]: nets whose track must be nearer the edge
         for n1, a1, s1, _ in self.conns:
             for n2, a2, s2, _ in self.conns:
-                if n1 == n2 or abs(a1 - a2) >= near:
+                if n1 == n2 or abs(a1 - a2) >= close:
                     continue
                 assert s1 != s2, f"channel {self.name}: drops of {n1} and {n2} meet at {a1}, {a2}"
-                if s1 == "lo":
+                if s1 == near_side:
                     below[n2].add(n1)
         level, rows = {}, []
-        todo = sorted(span, key=lambda n: (span[n][0], n))
+
+        def fits(k, nets):
+            iv = [ext[n] for n in nets] + (rows[k] if k < len(rows) else [])
+            iv.sort()
+            return all(b[0] - a[1] >= SPACE for a, b in zip(iv, iv[1:]))
+
+        todo = sorted(span, key=lambda n: (span[n][0], canonical(n)))
         while todo:
             ready = [n for n in todo if below[n] <= set(level)]
             assert ready, f"channel {self.name}: a cycle of drop constraints among {todo}"
-            for net in ready:
-                least = max([level[b] + 1 for b in below[net]], default=0)
-                lo, hi = span[net]
-                k = least
-                while k < len(rows) and any(not (hi + PITCH <= l2 or h2 + PITCH <= lo) for l2, h2 in rows[k]):
-                    k += 1
-                if k == len(rows):
-                    rows.append([])
-                rows[k].append((lo, hi))
-                level[net] = k
-                todo.remove(net)
+            net = ready[0]
+            group = [net]
+            twin = TWIN.get(net)
+            if twin in todo and twin in ready and fits(len(rows), [net, twin]):
+                group.append(twin)
+            k = max([level[b] + 1 for n in group for b in below[n]], default=0)
+            while k < len(rows) and not fits(k, group):
+                k += 1
+            if k == len(rows):
+                rows.append([])
+            for n in group:
+                rows[k].append(ext[n])
+                level[n] = k
+                todo.remove(n)
         assert len(rows) <= self.n, f"channel {self.name}: {len(rows)} tracks needed, {self.n} drawn"
-        self.level, self.span = level, span
+        self.level, self.span, self.ext = level, span, ext
         return level
 
     def at(self, net):
+        if self.from_hi:
+            return self.hi - PITCH // 2 - self.level[net] * PITCH
         return self.lo + PITCH // 2 + self.level[net] * PITCH
 
     def draw(self, c):
         self.assign()
-        for net, (lo, hi) in self.span.items():
+        for net in self.span:
             t = self.at(net)
-            a1, a2 = lo - PAD // 2, hi + PAD // 2
-            if a2 - a1 < 800:                  # m3.6, m4.4a: a lone drop's track is a short wire
-                a1, a2 = a1 - 150, a2 + 150
+            a1, a2 = self.ext[net]
             if self.orient == "h":
                 box(c, "m4", a1, t - WIRE // 2, a2, t + WIRE // 2)
             else:
@@ -260,7 +293,7 @@ def draw_int1(layout):
     north = Channel("north", "h", n_lo, N_TRACKS)
     south = Channel("south", "h", s_lo, S_TRACKS)
     west = Channel("west", "v", w_lo, W_TRACKS)
-    east = Channel("east", "v", e_lo, W_TRACKS)
+    east = Channel("east", "v", e_lo, W_TRACKS, from_hi=True)   # the west one's mirror image
 
     # int1sw
     t_sw = place(sw, db.Trans.R0, x_sw, y_sw)
