@@ -65,6 +65,21 @@ TWIN = dict(p for a, b in [("gnp", "gnn"), ("gpp", "gpn"), ("otap", "otan"), ("o
             for p in ((a, b), (b, a)))
 
 
+# Neighbouring tracks: a summing node (high impedance in both phases) runs beside supplies or
+# nothing; no clock runs beside an analog node. Each rule keeps a clock edge's charge off a node
+# that holds a sample (an early drawing ran xp between p1 and p2b: 11 and 10 fF in extraction).
+SUMMING = {"xp", "xn"}
+SUPPLY = {"vss", "vdd", "vcm"}
+CLOCKS = set("p1 p1b p1d p1db p2 p2b p2d p2db ckdp ckdpb ckdn ckdnb d db".split())
+
+
+def clash(n1, n2):
+    """Whether two nets may not run side by side on neighbouring tracks."""
+    if n1 in SUMMING or n2 in SUMMING:
+        return not ({n1, n2} - SUMMING) <= SUPPLY
+    return (n1 in CLOCKS) != (n2 in CLOCKS) and not ({n1, n2} & SUPPLY)
+
+
 def canonical(net):
     """The p half's name of a net (its own name where it has no twin), for ordering."""
     return min(net, TWIN.get(net, net))
@@ -151,9 +166,16 @@ class Channel:
         level, rows = {}, []
 
         def fits(k, nets):
-            iv = [ext[n] for n in nets] + (rows[k] if k < len(rows) else [])
+            iv = [ext[n] for n in nets] + [r[:2] for r in (rows[k] if k < len(rows) else [])]
             iv.sort()
-            return all(b[0] - a[1] >= SPACE for a, b in zip(iv, iv[1:]))
+            if not all(b[0] - a[1] >= SPACE for a, b in zip(iv, iv[1:])):
+                return False
+            for adj in (k - 1, k + 1):            # the neighbouring tracks along the same stretch
+                for a1, a2, other in (rows[adj] if 0 <= adj < len(rows) else []):
+                    for n in nets:
+                        if a1 < ext[n][1] and ext[n][0] < a2 and clash(n, other):
+                            return False
+            return True
 
         todo = sorted(span, key=lambda n: (span[n][0], canonical(n)))
         while todo:
@@ -165,12 +187,12 @@ class Channel:
             if twin in todo and twin in ready and fits(len(rows), [net, twin]):
                 group.append(twin)
             k = max([level[b] + 1 for n in group for b in below[n]], default=0)
-            while k < len(rows) and not fits(k, group):
+            while not fits(k, group):         # above the last track too: a clash leaves a gap
                 k += 1
-            if k == len(rows):
+            while k >= len(rows):
                 rows.append([])
             for n in group:
-                rows[k].append(ext[n])
+                rows[k].append((*ext[n], n))
                 level[n] = k
                 todo.remove(n)
         assert len(rows) <= self.n, f"channel {self.name}: {len(rows)} tracks needed, {self.n} drawn"
@@ -259,7 +281,7 @@ def child_int1sw(layout):
 
 
 # ---- the assembly ------------------------------------------------------------------------------
-N_TRACKS, S_TRACKS, W_TRACKS = 18, 14, 14     # by hand, two or three spare; assign() asserts that each suffices
+N_TRACKS, S_TRACKS, W_TRACKS = 19, 16, 15     # by hand, two or three spare; assign() asserts that each suffices
 
 
 def draw_int1(layout):
