@@ -20,10 +20,13 @@ bootsw, and wires them through four channels round int1sw. Plan, north at the to
   east channel shares with the north or south one turns to met3 at the channel's end and rises
   (or falls) to its track there. A cell's port is the met3 (or met4) trunk end that its own
   drawing labels on its outline; met4 ports step to met3 by a via3 outside the cell.
-- Track order: each channel's nets are packed by their spans, lowest track first, under one
-  rule: where a drop from one side and a drop from the other side would meet (less than a wire
-  and a space apart), the net from the near side takes the nearer track. The script asserts that
-  no two nets' metal meet and that every net fits in its channel.
+- Track order: each channel's nets are packed by their spans, nearest track first, under three
+  rules: where a drop from one side and a drop from the other side would meet (less than a wire
+  and a space apart), the net from the near side takes the nearer track; a net and its twin of
+  the other half share a track where they can, and the east channel packs from its own (east)
+  side, so that the two halves' wiring is one mirror image; no clock runs beside an analog node
+  and only supplies run beside the summing nodes xp and xn (a gap otherwise). The script asserts
+  that no two nets' metal meet and that every net fits in its channel.
 - int1's ports are labelled on their tracks, in met4, in this cell. Each OTA output (otap, otan)
   and the switches it drives (outp, outn) are separate nets on separate tracks: the level above
   joins them (design review, finding R17).
