@@ -247,38 +247,9 @@ def placed_ports(layout, child, trans, rename):
     return out
 
 
-# ---- a stand-in for int1sw while its drawing is not merged: an outline and ports only --------
-STANDIN = (70000, 280000)
-STANDIN_NORTH = ["vss", "vdd", "cmp", "outp", "gpp", "gnp", "xp", "p1", "p1b", "vp1"]
-STANDIN_SOUTH = ["vss", "vdd", "y1p", "ap", "ckdn", "ckdnb", "vrefn", "db", "p2d"]
-STANDIN_N = {"cmp": "cmn", "outp": "outn", "gpp": "gpn", "gnp": "gnn", "xp": "xn", "y1p": "y1n",
-             "ap": "an", "ckdn": "ckdp", "ckdnb": "ckdpb", "db": "d"}
-
-
-def standin_int1sw(layout):
-    """An int1sw of the size and port plan first announced, with no devices: it lets the channels
-    be drawn and checked; LVS needs the drawn cell."""
-    c = draw.Cell(layout, "int1sw")
-    w, h = STANDIN
-    c.box("m1", 0, 0, w, 300)                     # the outline's corners
-    c.box("m1", w - 300, h - 300, w, h)
-    for y, nets, step in ((h, STANDIN_NORTH, -400), (0, STANDIN_SOUTH, 400)):
-        for k, net in enumerate(nets):
-            for side, name in ((-1, net), (1, STANDIN_N.get(net, net))):
-                if side > 0 and name == net and net in ("vss", "vdd", "p1", "p1b", "vp1", "vrefn", "p2d"):
-                    continue                      # shared nets: one port, on the west half
-                x = w // 2 + side * (3000 + 1400 * k)
-                c.box("m3", x - 200, y + min(0, step), x + 200, y + max(0, step))
-                c.label("m3_label", name, x, y + step // 2)
-    return c
-
-
 def child_int1sw(layout):
-    """int1sw's cell (klayout.db.Cell), from layout/int1sw.py, or the stand-in."""
-    try:
-        import int1sw
-    except ImportError:
-        return standin_int1sw(layout).cell
+    """int1sw's cell (a klayout.db.Cell), drawn by layout/int1sw.py."""
+    import int1sw
     cell = int1sw.draw_int1sw(layout)
     return getattr(cell, "cell", cell)
 
