@@ -26,14 +26,14 @@ unit: $(VENV)/.ok
 
 # The solver check (design review, finding R13): conv_tt at the benches' settings, then again with
 # the tolerance tightened to reltol 1e-4, steps of at most 2 ns and the time-step guide's
-# breakpoints twice as dense (0.5 ns), and the two decision records compared by
+# breakpoints twice as dense (0.25 ns), and the two decision records compared by
 # tools/decisions.py (decisions against the sign of the adder's output outside +/-2 mV, and the
 # first cycle where the runs decide differently). Prints both run times.
 SOLVER := build/solver
 solver-check: $(VENV)/.ok layout
 	@rm -rf $(SOLVER) && mkdir -p $(SOLVER)
 	for f in benches/*.inc; do sed 's|\.\./cells/|../../cells/|' $$f > $(SOLVER)/$$(basename $$f); done
-	python3 tools/decision_steps.py 0.5 > $(SOLVER)/decision_steps.inc
+	python3 tools/decision_steps.py 0.25 > $(SOLVER)/decision_steps.inc
 	sed -e 's|^\.options klu$$|.options klu reltol=1e-4|' -e 's|^\.tran 10n 351u 0 20n uic$$|.tran 10n 351u 0 2n uic|' \
 	    benches/conv_tt.sp > $(SOLVER)/conv_tt_fine.sp
 	grep -q 'reltol=1e-4' $(SOLVER)/conv_tt_fine.sp && grep -q '351u 0 2n' $(SOLVER)/conv_tt_fine.sp

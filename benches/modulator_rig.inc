@@ -10,7 +10,7 @@
 * - The clock: the deck's own source drives ckn, which a kit inverter turns into clk; clk is high
 *   in the first half of each 1 us cycle (phase 1), so cycle n spans (n-1) us to n us.
 * - bs drives the input of a kit inverter, the load of the digital filter that follows.
-* - The time-step guide (decision_steps.inc): breakpoints every 1 ns where the comparator decides
+* - The time-step guide (decision_steps.inc): breakpoints every 0.5 ns where the comparator decides
 *   and resets and where the adder resets, so that no solver step crosses those edges (design review, finding R13).
 .include ../cells/int1.spice
 .include ../cells/int2.spice

@@ -14,11 +14,15 @@ is flat, puts a breakpoint every SPACING ns in two windows of each cycle, measur
 of the cycle (clk's rise): where pc rises (12 to 28 ns at the five corners, clkgen_t), and from
 before pc falls to after p1a rises (pc falls 44 to 103 ns, p1a rises 52 to 119 ns); at a
 breakpoint the solver restarts with a short first-order step. The windows hold a margin of at
-least 2 ns before and 6 ns after the corners' extremes.
+least 2 ns before and 6 ns after the corners' extremes. The spacing: at 2 ns, 3 of 40 decisions
+went against the adder's output (tt, schematic); at 1 ns, none of 40 at tt, ss_cold, ss_hot and
+ff_cold on the schematic, but 4 and 17 of 200 at ss_hot and ff_hot once the drawn cells were
+extracted (conv); at 0.5 ns, none of 50 at ff_hot with the drawn cells, at 1.3 times the run
+time of 1 ns there.
 """
 import sys
 
-SPACING = 1.0                      # ns, between breakpoints inside a window
+SPACING = 0.5                      # ns, between breakpoints inside a window
 WINDOWS = [(10, 30), (40, 125)]    # ns after clk rises (cycle k starts at k us)
 PERIOD = 1000                      # ns, the clock period
 
