@@ -1,10 +1,123 @@
-Design review: cases from a second reading of the plan
-=======================================================
+Design review: the review table
+===============================
+
+The design review of the plan (findings R1 to R11), the review of the first circuit (R12 to R17)
+and the three cases of a second reading of the plan, each with the run that covers it and its
+result. The findings and their fixes stand in the project's design review; the cases are written
+out below the table. "Extracted" means the drawn cells (ota1, bootsw, int1sw, int1) simulated
+from their extracted netlists, every other block from its schematic; the loop runs are of that
+kind. Figures of the conversion runs come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 30 40
+
+   * - id
+     - finding, in short
+     - run that covers it
+     - result
+   * - R1
+     - the adder must take y2 crossed
+     - adder_t (the adder's weights at the frozen output, five corners); conv_tt, conv; the fault
+       adder_y2_uncrossed, aimed at adder_t
+     - met: y2's weight over y1's 2.40 to 2.52 (adder_t); the fault moves the ratio negative and
+       adder_weights fails; the model test (a y2 step raises s): not built, no model
+   * - R2
+     - loop benches need an operating point and Tian's probe at the OTA outputs
+     - int1_loop, int2_loop: 10 MOhm bench-only paths, operating point printed
+     - met: x within 0.25 mV of vcm and gn within 0.25 mV of out at every corner (int1_loop,
+       extracted int1)
+   * - R3
+     - bias must reach every block and bench
+     - the bias cell in every bench
+     - met: the current into ibias within +0.09% to +0.14% of 1 uA (ota1_dc, five corners)
+   * - R4
+     - swing is every instant, kicks included
+     - conv headroom_v, every time step of cycles 51 to 250; the model's histograms: not built
+     - met: headroom 0.442 V worst (ss_hot) over every instant of cycles 51 to 250, 0.59 V at tt (CI run, loop); the model histograms: not built
+   * - R5
+     - the ideal-loop noise test needs the real quantizer gain
+     - the model's ideal-loop test
+     - not built: no model
+   * - R6
+     - booster set points must not follow the supply
+     - ota1_dc at five corners, drain levels printed
+     - met: M1's drain within 13 mV of its reference line at every corner
+   * - R7
+     - inverter current must track the bias; booster currents ratioed
+     - ota1_dc, ota1_boost, int1_step
+     - met: booster margins 89.7 to 103.9 degrees at the five corners (ota1_boost, extracted
+       ota1; 72.8 to 85.5 degrees on the schematic); int1_step 4.5 to 27.3 ppm left at 460 ns (tt, ss_cold, ff_hot, extracted int1)
+   * - R8
+     - windowed means and agreement
+     - conv windows from cycle 51; agreement needs the model
+     - windows as planned; agreement not built (no model)
+   * - R9
+     - c2 = 1/5 for the swing
+     - conv y2_swing_v
+     - met: y2's differential swing 0.079 to 0.19 V, headroom met at every corner (CI run, loop); the ideal loop keeps y2 within 0.08 V at +0.3 FS: 0.079 to 0.081 V at tt, ff_cold and ff_hot, 0.16 and 0.19 V at ss_cold and ss_hot
+   * - R10
+     - mid-rail switches need bootstrapped gates
+     - sw_ron, bootsw_ron, bootdrv_t
+     - met on the schematic: 0.84 kOhm at most (sw_ron, ss_cold); the drawn switch reads
+       1.187 kOhm at ss_hot against the project's own 1.0 kOhm row (pending)
+   * - R11
+     - CI time
+     - the loop's speed and the CI time, in the README
+     - missed: about 0.15 cycles a second at tt (CI run, eight runs side by side); CI 42 minutes against 30, conv at ff_cold 41 minutes against 20; pending
+   * - R12
+     - the adder's nodes floated while the comparator decided
+     - addnet with p2h (clkgen_t's p2h rows); comp_t on the adder network with the loop's phases
+       (five corners, 10 mismatch samples); missed_decisions in conv and conv_tt
+     - met: p2h holds the plates 1.4 ns or more after pc is back in reset and falls 5.4 ns or
+       more before p1a (clkgen_t, ff_cold worst); comp_t decides +/-1 mV right at every corner,
+       0 missed in 10 samples, offset spread 8.4 mV, kickback's differential part about 1.7 mV
+       (tt); in the loop 0 missed decisions in every conv and conv_tt run (CI run)
+   * - R13
+     - the loop's figures depended on the solver
+     - the time-step guide (tools/decision_steps.py); make solver-check; tools/decisions.py on
+       each conversion run's record
+     - the benches run with breakpoints every 0.5 ns at the decision and the resets: 0 of 200 decisions against the sign of s outside +/-2 mV in conv at every corner, 4 of 300 in conv_tt at tt, all within 5 mV (CI run; pending); the fine-settings comparison, recorded at the 1 ns guide on the schematic, gave 0 of 300 in both runs
+   * - R14
+     - INT2's common mode was held weakly
+     - conv y1_cm, y2_cm rows (common mode 2 ns before each integrating phase ends)
+     - y2 met at every corner, 25.6 mV worst (ff_cold); y1 missed at ss_cold (74.3 mV) and ff_cold (98.0 mV): INT1 has the same weak ratio, found after it was drawn; pending
+   * - R15
+     - the bootstrapped switch overstressed a device
+     - sw_ron and bootdrv_t at ss_cold and ff_hot: every device's largest Vds, Vgs and Vgd
+     - steady stress met (1.0 VDD); edges missed at ff_hot by a few mV of clock feedthrough:
+       1.9846 V (schematic), 1.9871 V (extracted bootsw) against 1.98 V, from 2.10 V before the
+       rework; pending
+   * - R16
+     - the first integrator's noise before drawing
+     - int1_noise (.noise of the held phase, referred to the input, an estimate)
+     - met on the schematic after a 1.5 times resize: 89.8 dB worst (ff_hot) against 89 dB;
+       with int1 extracted 87.8 dB at ff_hot and 88.6 dB at ss_hot (the x node carries about
+       0.5 pF more; see the pending list)
+   * - R17
+     - the loop bench copied int1's instances
+     - int1 brings otap/outp and otan/outn to pins; int1_loop instantiates int1
+     - met: the stability row on the extracted int1, 79.9 degrees worst (ff_cold, common mode),
+       83.1 to 84.5 degrees differential
+   * - case 1
+     - the bias source's parallel resistance
+     - bias_current (ota1_dc, five corners)
+     - met: +0.09% to +0.14%
+   * - case 2
+     - the gain sweep's end points
+     - ota1_dc's exact points at 0.2, 0.3, VDD-0.3 and VDD-0.2 V
+     - in place; the stretch row shows 44.5 dB at VDD-0.2 V at ff_hot
+   * - case 3
+     - bootstrapped switches in held-phase benches
+     - int1_boot_drive, int2_boot_drive
+     - met: 0.932 VDD or more (int1_loop, ff_hot), 0.971 (int2_loop, ff_hot)
+
+Cases from a second reading of the plan
+---------------------------------------
 
 A second review read the plan and the specification, without simulation, and raised three cases.
 Each case below held for the plan as written; the entry says how the design and its benches
-answer it, and which run shows it. The first round of findings (R1 to R11) and the runs that
-cover them stand in the review table, ``docs/review.md``.
+answer it, and which run shows it.
 
 1. The bias source's parallel resistance sets the bias
 ------------------------------------------------------

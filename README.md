@@ -27,64 +27,90 @@ function is (1 - z^-1)^2.
 
 ## Results
 
-Every figure is a transistor-level ngspice run of the schematic (nothing is drawn yet, so
-nothing is extracted), through `signoff sim signoff/metermodulator.toml BENCH --corner C`, the
-same decks that `signoff run` judges. "Worst" is the worst corner of those run; the corners are
-tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C), ff_cold and ff_hot (1.98 V).
+Every figure is a transistor-level ngspice run through the decks that `signoff run` judges. The
+drawn cells (ota1, bootsw, int1sw and int1, which holds the other three) are simulated from their
+extracted netlists (Magic, capacitance only) wherever a bench places them; every other block
+(bias, clkgen, int2, the adder with its shared bootstrap drivers, the comparator) from its
+schematic. "View" says which: *extracted* where the figure's block is drawn, *loop* for the whole
+modulator (drawn cells extracted, the rest schematic), *schematic* where the block is not drawn.
+"Worst" is the worst of the corners run: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and
+125 C), ff_cold and ff_hot (1.98 V). The figures of the conversion runs come from the CI run of commit 856656e, whose circuits, benches and configurations this tree keeps unchanged (`.ci/run` on a clean clone, 8 cores, ending SIGNOFF OPEN); the others from the same configurations' runs on the same cells.
 
-| row (specification) | limit | worst figure | at | bench | status |
+| row (specification) | limit | worst figure | at | bench, view | status |
 |---|---|---|---|---|---|
-| conversion_tt: \|mean + 0.5\|, 300 cycles | at most 0.02 FS | 0.0034 FS | tt | conv_tt | met |
-| conversion: \|mean - 0.3\|, 200 cycles | at most 0.03 FS | 0.0120 FS | ff_cold | conv | met |
-| integrator_swing: least headroom of y1, y2 | at least 0.3 V | 0.259 V | tt | conv | **missed**, pending |
-| ota1_gain: 0.3 V to VDD-0.3 V, 20 mismatch samples | at least 60 dB | 104.6 dB | tt | ota1_dc | met |
-| ota1_gain_wide (stretch): 0.2 V to VDD-0.2 V | at least 60 dB | 44.5 dB | ff_hot | ota1_dc | missed (stretch) |
-| ota1_stability: INT1 loop, differential and common mode | at least 50 deg | 79.4 deg | ff_cold | int1_loop | met |
-| ota2_stability: INT2 loop | at least 50 deg | 82.3 deg | ff_cold | int2_loop | met |
-| power at 1.8 V, 27 C | at most 120 uW | 53.8 uW | tt | conv_tt | met |
+| conversion_tt: \|mean + 0.5\|, 300 cycles | at most 0.02 FS | 0.0032 FS | tt | conv_tt, loop | met |
+| conversion: \|mean - 0.3\|, 200 cycles | at most 0.03 FS | 0.0050 FS | ss_cold | conv, loop | met |
+| integrator_swing: least headroom of y1, y2 | at least 0.3 V | 0.442 V | ss_hot | conv, loop | met at every corner (0.442 to 0.707 V) |
+| ota1_gain: 0.3 V to VDD-0.3 V, 20 mismatch samples | at least 60 dB | 105.26 dB | tt | ota1_dc, extracted | met |
+| ota1_gain_wide (stretch): 0.2 V to VDD-0.2 V | at least 60 dB | 44.5 dB | ff_hot | ota1_dc, extracted | missed (stretch) |
+| ota1_stability: INT1 loop, differential and common mode | at least 50 deg | 79.9 deg | ff_cold | int1_loop, extracted int1 | met |
+| ota2_stability: INT2 loop | at least 50 deg | 82.4 deg | ff_cold | int2_loop, schematic | met |
+| power at 1.8 V, 27 C | at most 120 uW | 72.0 uW | tt | conv_tt, loop | met |
 | dynamic_range, sndr, agreement, dynamic_range_90 | 86 dB, 78 dB, 0.02 FS, 90 dB | none | | model, agree | not built (pending) |
 
-The project's own rows (binding in its configuration) and figures shown but not locked:
+The drawn cells' own configurations (kind analog: KLayout and Magic DRC, netgen LVS, rows on the
+extracted netlist):
 
-| row | limit | worst figure | at | bench |
+| configuration | DRC, LVS | rows on the extracted netlist | area | layout fault |
 |---|---|---|---|---|
-| ota1_gain_corners: ota1 gain at every corner | at least 60 dB | 94.6 dB | ff_hot | ota1_dc |
-| bias_current: current into ibias against 1 uA | within 2% | +0.14% | ff_hot | ota1_dc |
-| int1_boot_drive, int2_boot_drive: closed switches' gate drive in the loop benches | at least 0.9 VDD | 0.931 VDD | ff_hot | int1_loop |
-| clk_gap12, clk_gap21: non-overlap | 5 to 30 ns | 7.20 ns | ff_cold | clkgen_t |
-| clk_p1d_lag, clk_p2d_lag: bottom-plate delay | at least 2 ns | 4.40 ns | ff_cold | clkgen_t |
-| clk_p1a_after_pc: adder reset after the decision | at least 20 ns | 28.6 ns | ff_hot | clkgen_t |
-| clk_pc_before_p1a: comparator in reset before the adder's reset | at least 2 ns | 3.99 ns | ff_cold | clkgen_t |
-| comp_delay: 1 mV decision | at most 20 ns | 2.88 ns | ss_cold | comp_t |
-| comp_decisions: +/-1 mV | 0 wrong | 0 | every corner | comp_t |
-| boost_n_margin, boost_p_margin (shown) | 60 deg | 68.3 deg | ss_cold | ota1_boost |
-| int1_settling (shown): step left at 460 ns | 100 ppm | 204 ppm (missed; 27 at tt, 91 at ff_hot) | ss_cold | int1_step |
-| switch_ron (shown): bootstrapped switch, 0.3 V to VDD-0.3 V | none | 0.65 kOhm | ss_cold | sw_ron |
-| ota2_gain (shown): vcm +/- 0.4 V | none | 76.3 dB | ss_cold | ota2_dc |
+| ota1.toml | 0 errors, match | gain 94.8 dB worst (ff_hot), 105.26 to 108.99 dB in 20 samples | 1,684.8 um^2 | a finger typed on gn3: caught by LVS |
+| int1.toml | 0 errors, match (196 devices) | stability 79.9 deg worst (ff_cold) | 46,356 um^2 | a missing via3 where the side channels turn: caught by LVS |
+| int1sw.toml | 0 errors, match | Ci1/Cs1 3.998 both sides, all corners | 20,087 um^2 | a Ci1 unit on the other side's y1: caught by LVS |
+| bootsw.toml | 0 errors, match | on-resistance 1.187 kOhm at ss_hot against the project's 1.0 kOhm: missed (pending) | 234.3 um^2 | none |
 
-Simulation speed (design review R11): the whole transistor loop (about 600 devices) runs at about
-0.5 cycles a second at tt (conv_tt: 351 cycles in 680 s, one thread, eight runs side by side),
-against the architecture's target of 5; a 250-cycle conv run takes 6.2 (ss_hot) to 25.7 (ff_cold)
-minutes by corner. The loop's runs use ngspice's default tolerance (reltol 1e-3), at which some
-comparator decisions are set by the solver (see the design notes); at 1e-4 they were all right
-in a check, at about three times the run time. The whole CI (`.ci/run` on a clean clone, 8 cores): 2034 s, 34 minutes, over the 30-minute
-target: the sign-off's benches took 1370 s, bounded by the 250-cycle conv run at ff_cold, and the
-planted fault's conv_tt run 664 s; its last line was SIGNOFF OPEN. The open items are in `signoff/pending`.
+The first integrator as drawn (`make layout-plot`; doc/plots/int1_layout.png): int1sw's
+common-centroid capacitor array in the middle, the two ota1 halves above it (one the mirror of
+the other), a column of six bootstrapped switches on each side.
+
+![int1 layout](doc/plots/int1_layout.png)
+
+The project's own rows and figures shown but not locked:
+
+| row | limit | worst figure | at | bench, view |
+|---|---|---|---|---|
+| loop_missed_decisions: pc pulses that do not regenerate | 0 | 0 | every corner | conv, conv_tt, loop |
+| y1_cm, y2_cm: integrators' common mode against vcm | 50 mV | y1 98.0 mV (missed at ss_cold 74.3 and ff_cold 98.0, pending); y2 25.6 mV | | conv, loop |
+| comp_missed, comp_decisions: comparator on the adder network, +/-1 mV | 0 | 0 missed, 0 wrong | every corner | comp_t, schematic |
+| comp_missed_mismatch, comp_offset_sigma: 10 samples at tt | 0; shown | 0 missed; offset sigma 8.4 mV | tt | comp_t, schematic |
+| offset_mean, offset_sigma (shown): input-referred offset after auto-zero, 10 samples | none | -0.49 mV mean, 1.45 mV sigma | tt | offset_t, loop |
+| adder_weights: y2's weight over y1's | 2 to 3 | 2.40 | ss_cold | adder_t, schematic |
+| int1_noise_dr (shown, an estimate): DR implied by INT1's noise and kT/C | 89 dB | 87.8 dB (missed; 89.8 dB on the schematic) | ff_hot | int1_noise, extracted int1 |
+| ota1_gain_corners: ota1 gain at every corner | 60 dB | 94.8 dB | ff_hot | ota1_dc, extracted |
+| bias_current: current into ibias against 1 uA | within 2% | +0.14% | ff_hot | ota1_dc |
+| int1_boot_drive, int2_boot_drive | 0.9 VDD | 0.932 VDD | ff_hot | int1_loop, extracted int1 |
+| boot_stress_steady, bootdrv_stress_steady: largest device voltage, steady | 1.0 VDD | 1.0 VDD | ss_cold | sw_ron, bootdrv_t |
+| boot_stress_edges, bootdrv_stress_edges: largest device voltage, edges | 1.98 V | 1.9871 V, 1.9846 V (missed, pending) | ff_hot | sw_ron (extracted bootsw), bootdrv_t |
+| clk_gap12, clk_gap21: non-overlap | 5 to 30 ns | 7.20 ns | ff_cold | clkgen_t, schematic |
+| clk_pc_before_p2h, clk_p2h_before_p1a: the adder's plates held through the decision | 0.5 ns, 2 ns | 1.41 ns, 5.38 ns | ff_cold | clkgen_t, schematic |
+| comp_delay: 1 mV decision | at most 20 ns | 2.87 ns | ss_cold | comp_t, schematic |
+| boost_n_margin, boost_p_margin (shown) | 60 deg | 89.7 deg | ff_hot | ota1_boost, extracted |
+| int1_settling (shown): step left at 460 ns | 100 ppm | 27.3 ppm | ff_hot | int1_step, loop |
+| ota2_gain (shown): vcm +/- 0.4 V | none | 76.3 dB | ss_cold | ota2_dc, schematic |
+
+Simulation speed and CI time (design review, finding R11). The transistor loop (the drawn cells extracted) runs at about 0.15 cycles a second at tt with eight runs side by side (conv: 251 cycles in 1652 s), against the architecture's target of 5. By corner a 251-cycle conv run took 1665 s (ff_hot) to 2453 s (ff_cold) in the CI run, and conv_tt 2233 s; the time-step guide at the decisions (design review, finding R13) costs about 1.3 to 2 times at tt and the hot corners and little at ff_cold, where every switching event already costs about twice the Newton iterations (design notes, Speed). The whole CI (`.ci/run` on a clean clone, 8 cores) took 2536 s, 42 minutes, over the 30-minute aim, and conv at ff_cold ran 41 minutes against the 20-minute aim for any bench: both are on the pending list (speed_conv_ff_cold). Its last lines: SIGNOFF OPEN for metermodulator and bootsw, SIGNOFF PASS for int1, int1sw and ota1.
+
+The solver check (design review, finding R13; `make solver-check`) compares the decisions of
+conv_tt at the benches' settings with a run at reltol 1e-4, steps of at most 2 ns and the
+time-step guide twice as dense. Recorded in the design notes: on the schematic with the 1 ns guide, both runs decided all 300 decisions by the sign of their own s outside +/-2 mV (1339 s and 2375 s). In the CI run, at the 0.5 ns guide with the drawn cells, conv decided 0 of 200 against s at every corner and conv_tt 4 of 300, each with |s| under 5 mV (pending: solver_decisions).
 
 ## Commands
 
-    make test      # the acceptance check: signoff run, whole, on each configuration in signoff/
-    make demo      # the transistor modulator at tt on +0.3 FS: prints the bitstream mean,
-                   # writes build/demo/demo.png (y1, y2 and the bitstream)
+    make test          # the acceptance check: the measurement code's tests, the drawn cells' GDS,
+                       # then signoff run, whole, on each configuration in signoff/
+    make layout        # draws ota1, bootsw, int1sw and int1 into build/gds/ (never committed)
+    make layout-plot   # redraws the committed layout pictures in doc/plots/
+    make solver-check  # the solver check of the design review's finding R13 (over an hour)
+    make demo          # the modulator at tt on +0.3 FS: build/demo/demo.png (y1, y2, bitstream)
+    make plots         # the datasheet's curves in doc/plots/
 
 `make sim-BENCH CORNER=ss_cold` runs one bench at one corner while designing. CI (`.ci/run`)
-prints the open items in `signoff/pending` and then runs `make test`.
+installs what it needs, prints the open items in `signoff/pending` and then runs `make test`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`): it
 runs the benches at every corner of the specification and holds each figure to the locked limits
-in `signoff/metermodulator.limits.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is
+in `signoff/metermodulator.limits.toml`, `signoff/ota1.limits.toml` and `signoff/int1.limits.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 `signoff/pending`, each with its reason and best figure; nothing on that list is signed off.
 
@@ -96,6 +122,10 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
 - `benches/`: plain ngspice decks, each printing `name = number` for its figures.
 - `signoff/`: the configuration, the locked copy of the limits, and the open items.
 - `tests/faults/`: deliberate-bug patches that signoff applies to a copy of the project.
-- `docs/`: the datasheet (`docs/datasheet.md`), design notes (failures met, causes, fixes), the
-  review table, the interfaces, and the plots with the scripts that draw them;
-  `doc/design_review.rst`: the second review's cases.
+- `layout/`: the drawing scripts (klayout.db, every device placed and wired by hand): draw.py
+  (ota1, bootsw and the dispatch), int1sw.py, int1.py; plot_layout.py draws the pictures.
+- `tools/`: the project's own measurement code (decision records, the time-step guide's
+  generator, the plots' scripts), tested by `make unit`.
+- `doc/`: the datasheet (`doc/datasheet.md`), the design notes (`doc/notes.md`: failures met,
+  causes, fixes), the review table (`doc/design_review.rst`), the interfaces
+  (`doc/interfaces.md`) and the plots.

@@ -1,9 +1,10 @@
 # metermodulator: datasheet
 
 Second-order, single-bit, discrete-time delta-sigma modulator, SKY130 (sky130A), regular 1.8 V
-devices only. Every figure here is a transistor-level ngspice run of the schematic (no layout
-yet), through the bench named beside it; the results table in the README gives the worst corner
-of each row. Nothing here comes from a model: the Python model is not built yet.
+devices only. Every figure here is a transistor-level ngspice run through the bench named beside
+it, with the drawn cells (ota1, bootsw, int1sw, int1) from their extracted netlists and every
+other block from its schematic; the results table in the README gives the worst corner of each
+row. Nothing here comes from a model: the Python model is not built yet.
 
 ## Operating conditions
 
@@ -29,38 +30,49 @@ of each row. Nothing here comes from a model: the Python model is not built yet.
 | bs | out | bitstream |
 | vdd, vss | supply | |
 
-## Main figures (schematic)
+## Main figures
 
-| figure | value | bench, corner |
+| figure | value | bench, corner, view |
 |---|---|---|
-| bitstream mean error, -0.5 FS DC, 300 cycles | 0.0034 FS | conv_tt, tt |
-| bitstream mean error, +0.3 FS DC, 200 cycles | 0.0120 FS at most, at ff_cold (five corners) | conv |
-| least headroom of y1, y2 (+0.3 FS) | 0.259 V at tt (limit 0.3 V, missed); 0.441 V at ss_cold | conv |
-| power, converting -0.5 FS | 53.8 uW | conv_tt, tt |
-| first-integrator OTA DC gain, 0.3 V to VDD-0.3 V | 94.6 dB worst (ff_hot); 104.6 dB least of 20 mismatch samples at tt | ota1_dc |
-| first-integrator OTA, main-branch current, gm | 6.1 uA, 233 uS (tt) | ota1_dc |
-| INT1 loop phase margin, integrating phase | 79.4 deg worst (ff_cold), crossover 7.8 MHz at tt | int1_loop |
-| INT2 loop phase margin | 82.3 deg worst (ff_cold) | int2_loop |
-| INT1 settling, step left after 460 ns | 27 ppm (tt), 204 ppm (ss_cold), 91 ppm (ff_hot) | int1_step |
-| comparator decision for 1 mV | 2.9 ns (ss_cold), 1.0 ns (tt) | comp_t |
-| clock non-overlap | 7.2 ns (ff_cold) to 16.0 ns (ss_cold) | clkgen_t |
-| comparator window (pc), ends before the adder's reset | 4.0 ns (ff_cold) to 8.3 ns (ss_cold) ahead | clkgen_t |
-| bootstrapped switch on-resistance, 0.3 V to VDD-0.3 V | 0.65 kOhm at most (ss_cold) | sw_ron |
+| bitstream mean error, -0.5 FS DC, 300 cycles | 0.0032 FS | conv_tt, tt, loop |
+| bitstream mean error, +0.3 FS DC, 200 cycles | 0.0050 FS at most, at ss_cold (five corners) | conv, loop |
+| least headroom of y1, y2 (+0.3 FS) | 0.442 V at ss_hot (limit 0.3 V) | conv, loop |
+| integrators' differential swing (+0.3 FS; ideal loop 0.30 V and 0.08 V) | y1 0.29 to 0.43 V, y2 0.079 to 0.19 V (largest at the ss corners) | conv, loop |
+| power, converting -0.5 FS | 72.0 uW | conv_tt, tt, loop |
+| input-referred offset after auto-zero, 10 mismatch samples | -0.49 mV mean, 1.45 mV sigma | offset_t, tt, loop |
+| first-integrator OTA DC gain, 0.3 V to VDD-0.3 V | 94.8 dB worst (ff_hot); 105.3 dB least of 20 mismatch samples at tt | ota1_dc, extracted |
+| INT1 loop phase margin, integrating phase | 79.9 deg worst (ff_cold, common mode) | int1_loop, extracted int1 |
+| INT2 loop phase margin | 82.4 deg worst (ff_cold) | int2_loop, schematic |
+| INT1 settling, step left after 460 ns | 4.5 to 27.3 ppm (tt, ss_cold, ff_hot) | int1_step, loop |
+| DR implied by INT1's noise and Cs1's kT/C at 125 C (an estimate) | 87.8 dB at ff_hot (89.8 dB on the schematic) | int1_noise, extracted int1 |
+| comparator decision for 1 mV | 2.87 ns (ss_cold) | comp_t, schematic |
+| comparator offset, 10 mismatch samples at tt | 8.4 mV sigma (the loop shapes it like quantization error) | comp_t, schematic |
+| clock non-overlap | 7.2 ns (ff_cold) to 16.0 ns (ss_cold) | clkgen_t, schematic |
+| bootstrapped switch on-resistance, 0.3 V to VDD-0.3 V | 0.84 kOhm (ss_cold, schematic); 1.187 kOhm (ss_hot, extracted) | sw_ron, bootsw_ron |
+| area: ota1 (one half of INT1's OTA) | 1,684.8 um^2 (36.8 x 45.8 um) | drawn outline |
+| area: INT1 (both ota1 halves, switches, capacitor array) | 46,356 um^2 (123.0 x 376.9 um) | drawn outline |
 
-Not yet measured: dynamic range, SNDR (they need the model), noise, and anything extracted.
+Not yet measured: dynamic range and SNDR (they need the model). Not drawn: bias, clkgen, INT2,
+the adder, the comparator.
 
 ## Curves
 
 Both plots are generated files: `make plots` remakes them (tools/plot_gain.py and
 tools/plot_demo.py draw them from the runs; the numbers are ngspice's).
 
-ota1's DC gain against its output level at the five corners (ota1_dc, schematic). The
+ota1's DC gain against its output level at the five corners (ota1_dc, schematic, from an earlier run: before ota1's resize to 32 and 128 fingers and before it was drawn; not redrawn since). The
 requirement is 60 dB from 0.3 V to VDD-0.3 V; the stretch goal, from 0.2 V to VDD-0.2 V, is missed
 at ss_hot and ff_hot.
 
 ![ota1 gain against output level](plots/ota1_gain.png)
 
-The modulator converting +0.3 FS at tt (bench demo, schematic): y1 and y2 (differential) and the
-bitstream, from the supply ramp on.
+The modulator converting +0.3 FS at tt (bench demo, schematic, from an earlier run: before the
+adder's plates were held through the decision and before the time-step guide, so its y1 and y2
+swing wider than the CI run's; not redrawn since): y1 and y2 (differential) and the bitstream,
+from the supply ramp on.
 
 ![demo run](plots/demo.png)
+
+The first integrator's layout (layout/int1.py with int1sw.py and draw.py; `make layout-plot`).
+
+![int1 layout](plots/int1_layout.png)

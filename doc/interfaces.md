@@ -44,7 +44,7 @@ clk_p1a_before_p2h, clk_p2h_in_p2 and clk_pc_before_p1a (clkgen_t) hold this ord
 | bootpass | in out g vss, parameter w (a pass device on a bootdrv's gate line) |
 | addnet | y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss (the adder's capacitor cell and its ten bootstrapped switches, the six from vcm on two shared drivers; y2 crossed) |
 | int1sw, int2sw, adder | see the header of each file |
-| int1 | vinp vinn vrefp vrefn vcm d db y1p y1n vp1 vbn vbp vcn vcp vrn vrp p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
+| int1 | vinp vinn vrefp vrefn vcm d db y1p y1n otap otan outp outn vp1 vbn vbp vcn vcp vrn vrp p1 p1b p1d p1db p2 p2b p2d p2db vdd vss (otap, otan: each ota1 output; outp, outn: the input of its output switch and CMFB sense switch; the level above joins each pair, a loop bench puts Tian's probe between them: design review, finding R17) |
 | int2 | y1p y1n vcm y2p y2n vp2 vcn2 vcp2 p1 p1b p1d p1db p2 p2b p2d p2db vdd vss |
 | metermodulator | vinp vinn vrefp vrefn vcm ibias clk bs vdd vss |
 

@@ -1,7 +1,7 @@
 # metermodulator: design notes
 
 Each design failure met while building the modulator: what failed, its cause, its fix. Figures
-name the bench and corner that gave them; all runs are on the schematic (nothing is drawn yet).
+name the bench and corner that gave them, and say schematic or extracted.
 
 ## Bias and first-integrator OTA (bias, ota1, ota2)
 
@@ -180,6 +180,15 @@ name the bench and corner that gave them; all runs are on the schematic (nothing
   window ending at 110 ns left one latch change at p1a's rise at ss_cold), at 1.7 times the default's run time at
   tt and none extra at ff_cold. conv at tt then read a y1 swing of 0.327 V and y2 0.086 V (ideal
   loop 0.30 and 0.076 V), headroom 0.616 V, 0 missed decisions.
+- **The solver check (make solver-check), recorded.** conv_tt at tt on the schematic, with the
+  1 ns guide: the benches' settings against reltol 1e-4, steps of at most 2 ns and the guide at
+  0.5 ns. Each run decided all 300 decisions of its window by the sign of its own s outside
+  +/-2 mV (0 against, both runs); the runs' states had already parted before the window (the first
+  different decision, cycle 52, has s = 1.8 mV in one run and -58.6 mV in the other), so decisions
+  are compared within each run, not across. Run times 1339 s and 2375 s, side by side with other
+  runs on a loaded machine. The check has not been rerun at the 0.5 ns guide with the drawn cells;
+  the CI run's own records (tools/decisions.py on each conv run) stand in: 0 of 200 against the
+  sign of s at tt, ss_cold, ss_hot and ff_hot.
 - **The first solver-check run timed out.** The fine run (reltol 1e-4, 2 ns steps, the guide at
   0.5 ns) of the 351-cycle conv_tt took over signoff's 30-minute limit. Fix: its configuration in
   the make target sets patience = 3.
@@ -223,3 +232,59 @@ name the bench and corner that gave them; all runs are on the schematic (nothing
 - **ota1_dc probed devices by name.** Its @m1[id] probes named schematic instances, which the
   extracted netlist flattens. Fix: the OTA's supply current through an ammeter, and the drain
   levels as node voltages.
+
+## INT2's common mode and the shared bootstrap drivers (design review, findings R14 and R15)
+
+- **y2's common mode sat 0.12 to 0.17 V above vcm** (61-cycle +0.3 FS run, tt, schematic). Cause:
+  each cycle the common-mode error is scaled by Ci2/(Ci2 + 2 Cm2), which with Cm2 = 0.03 pF kept
+  89% of it, and it settles at Q/(2 Cm2), with Q about 9 fC from the x2 reset switch's charge,
+  the output switch's turn-off kick and a 2 mV offset on x2 in phase 1. Fix: Cm2 = 0.3 pF (45% kept
+  a cycle; int2_loop's crossover falls from 7.7 to 2.1 MHz, margins 82 to 87 degrees).
+- **The common mode read at a phase's fall was the solver's.** It landed in the switches'
+  turn-off kick, which the solver crosses in 0.4 ns steps (2.6 to 37.6 mV where 2 ns earlier it read
+  6.6 to 18.3 mV). Fix: cm_check reads 2 ns before the fall.
+- **The first shared driver gave 1.07 V of gate drive at ss_cold.** Cause: the kit's MIM
+  subcircuit ignores MF (the multiplier enters only its mismatch term), so the driver's nc never
+  enlarged its capacitor. Fix: the capacitor's area is drawn in W and L.
+- **The driver's bottom plate dipped to -0.33 V on the rising edge** and Mpn saw 1.93 V at
+  ss_cold. Cause: Cb's charge is shared with the gate line before Mib ties bb to the input. Fix:
+  Mib 2 um and Mcb 6 um (1.89 V).
+- **int2_boot_drive missed at ff_hot (0.885 VDD).** Cause: Mct at 1/0.15 um leaked about 23 nA
+  from Cb. Fix: L = 0.3 um (0.971 VDD). At 0.5/0.3 um the steady stress row failed (1.0000000237
+  VDD) because bt and n were still settling 50 ns after the edge; 1/0.3 um recharges to within
+  1 mV in 19 ns.
+- **Edge stress stays a few mV over 1.98 V at ff_hot** (sw_ron and bootdrv_t): clock feedthrough
+  on the rising edge (n 2.6 mV above VDD through Mpn, bb 2.0 mV below vss through Mcb). Open: see
+  the pending list.
+- **y1's common mode misses at ss_cold (64 mV, conv, extracted int1).** INT1 has the same weak
+  common-mode ratio (2 Cm against Ci1 = 1/8) that R14 found in INT2; found after int1 was drawn.
+  Open: see the pending list.
+
+## Layout (ota1, bootsw, int1sw, int1)
+
+- **ota1 no longer drew after its resize** (assertion "zone p2 level 0: b meets gp"). Cause: the
+  gp trunk had been placed by hand for the 20-finger stack and sat inside the grown stack's b
+  track. Fix: trunks re-placed from the printed spans; M1 and M3 as two 16 um fingers each.
+- **Gate contacts on 0.15 um gates** (licon.1, licon.8, licon.8a, npc.2 in bootsw and int1sw).
+  Cause: the strip generator put a contact on every gate bar, and a 0.15 um gate cannot hold a
+  0.17 um contact. Fix: a gate gets its own contact only when it is 0.33 um long or more; shorter
+  gates reach the stub through the poly bar (bootsw), or the bar is widened past the contact
+  (int1sw).
+- **LVS short between bt and vdd in bootsw.** Two track zones at the same height merged their
+  tracks; each zone checked only its own levels. Fix: one zone across both n-wells.
+- **m3.3cd, via2.5, m3.6, m4.4a, m3.2.** A MIM bottom-plate extension 0.3 um from a trunk (0.4
+  needed); a trunk end 5 nm from a via1 taking the wrong end enclosure; via-stack pads and
+  landings under the minimum area or too close at a 0.7 um pitch. Fixes: trunk moved, each track
+  end takes the larger need, 0.4 x 0.8 um pads, 0.4 um met3 and 0.5 um met4 landings.
+- **gnp shorted to gpp in int1sw** through a tall met2 pad under a via stack; **vdd open** between
+  int1sw's north and south switch groups. Fixes: the pad along its own track; a vdd line in each
+  outer channel.
+- **bootsw's on-resistance 1.27 kOhm at ss_hot when first drawn.** The ringed 28 um^2 n-well on
+  bt put 6 fF of junction capacitance on the boosted node. Fix: small wells with a single tap bar
+  (1.187 kOhm). Still over the project's own 1.0 kOhm row: pending.
+- **xp ran between the p1 and p2b tracks in int1** (11.4 and 10.2 fF extracted), and the two
+  halves were not mirrored (outn 5 fF more to vss than outp). Fix: the halves mirrored, a net and
+  its twin on one track, no clock beside an analog node and only supplies beside xp and xn (4.1
+  and 2.5 fF; halves within 1.2 fF).
+- **Import cycle between the drawing script and int1sw's module.** Fix: the dispatch imports the
+  module only when it draws int1sw.
