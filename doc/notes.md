@@ -174,12 +174,17 @@ name the bench and corner that gave them, and say schematic or extracted.
   step control does not see these sub-nanosecond events coming inside a 1 us cycle, and a
   bistable circuit solved over a step much longer than its regeneration time lands in either
   state. Fix: the conversion benches' time-step guide (tools/decision_steps.py, included by the
-  rig): a flat source whose breakpoints fall every 1 ns from 10 to 30 ns and from 40 to 125 ns
+  rig): a flat source whose breakpoints fall every 1 ns (later 0.5 ns, below) from 10 to 30 ns and from 40 to 125 ns
   after each clock edge, where pc rises, pc falls and p1a rises at the five corners (clkgen_t). With
   it: 0 of 40 wrong at tt, ss_cold, ss_hot and ff_cold (2 ns spacing left 3 wrong; a second
   window ending at 110 ns left one latch change at p1a's rise at ss_cold), at 1.7 times the default's run time at
   tt and none extra at ff_cold. conv at tt then read a y1 swing of 0.327 V and y2 0.086 V (ideal
   loop 0.30 and 0.076 V), headroom 0.616 V, 0 missed decisions.
+- **1 ns was not enough once the cells were drawn.** With the extracted int1 and bootsw, conv at
+  1 ns decided 4 of 200 (ss_hot) and 17 of 200 (ff_hot) against the sign of s, by up to 30 mV. At
+  0.5 ns a 61-cycle ff_hot run decided 0 of 50 (1.3 times the run time of 1 ns there), and the CI
+  run's conv 0 of 200 at every corner; conv_tt at tt still decided 4 of 300 against s, all within
+  5 mV (pending).
 - **The solver check (make solver-check), recorded.** conv_tt at tt on the schematic, with the
   1 ns guide: the benches' settings against reltol 1e-4, steps of at most 2 ns and the guide at
   0.5 ns. Each run decided all 300 decisions of its window by the sign of its own s outside
