@@ -35,7 +35,7 @@ def main(folder, target):
     ax.axhline(60, color="k", lw=0.8, ls="--")
     ax.set_xlabel("output level (V)")
     ax.set_ylabel("DC gain (dB)")
-    ax.set_title("ota1, schematic, bias cell at 1 uA (bench ota1_dc)", fontsize=9)
+    ax.set_title("ota1 extracted, bias cell (schematic) at 1 uA (bench ota1_dc)", fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()

@@ -60,7 +60,7 @@ the adder, the comparator.
 Both plots are generated files: `make plots` remakes them (tools/plot_gain.py and
 tools/plot_demo.py draw them from the runs; the numbers are ngspice's).
 
-ota1's DC gain against its output level at the five corners (ota1_dc, schematic, from an earlier run: before ota1's resize to 32 and 128 fingers and before it was drawn; not redrawn since). The
+ota1's DC gain against its output level at the five corners (ota1_dc, ota1 extracted from its drawn layout, the bias cell on its schematic; nominal devices at each corner). The
 requirement is 60 dB from 0.3 V to VDD-0.3 V; the stretch goal, from 0.2 V to VDD-0.2 V, is missed
 at ss_hot and ff_hot.
 
