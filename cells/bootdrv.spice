@@ -6,11 +6,12 @@
 *   in   the common input (low impedance); the capacitor's bottom plate bb follows it while on
 *   g    the boosted gate line: v(in) + Vb while ck is high, vss while low
 *   ck   high = on; ckb its complement
-* Parameter nc: the bootstrap capacitor in units of 71 fF (the single bootsw's), chosen by the
+* Parameter nc: the bootstrap capacitor in units of 71 fF (the first bootsw's), chosen by the
 * parent for its gate load (the driver's own, about 8 fF, plus about 5.5 fF for each 2 um
 * bootpass gate and its wire), so that Vb stays at the single switch's level or above: nc = 4
 * for four pass devices and nc = 3 for two give g - in at least 1.436 V at ss_cold and 1.616 V
-* at ff_hot (bootdrv_t), against the bootsw's 1.428 V and 1.405 V (sw_ron).
+* at ff_hot (bootdrv_t; 1.607 V with the dummy Mdn), against the first bootsw's 1.428 V and
+* 1.405 V (sw_ron).
 * Operation and device stress as in bootsw (design review, finding R15): ck low: Mcb holds bb on
 * vss and Mct holds bt on vdd, Mpn holds n on vdd, Mgx holds g on bb. ck rises: Mck pulls n to
 * bb, Mgt connects bt to g, Mib connects bb to in. ck falls: Mcb pulls bb down against the
@@ -18,9 +19,11 @@
 * most the capacitor's voltage or the supply in steady state. On the rising edge, while Mgt
 * shares Cb's charge with the gate line and before Mib has tied bb to in, bb (and n with it,
 * through Mck) dips below vss: at ss_cold by about 0.27 V, so that Mpn sees 1.89 V (bootdrv_t;
-* the bootsw's own dip gives 1.77 V in sw_ron), below the 1.98 V bound. At ff_hot the dip is a
-* few mV, as in bootsw, and with the clock edges' feedthrough onto n it takes the peak to
-* 1.9846 V, the bootsw's figure (sw_ron), 4.6 mV over the bound.
+* the bootsw's own dip gives 1.73 V in sw_ron), below the 1.98 V bound; 1.859 V with the dummy
+* Mdn. At ff_hot the dip is a few mV, as in bootsw, and with the clock edges' feedthrough onto n
+* it took n - bb to 1.9846 V; the dummy Mdn takes n's part away (n - bb 1.9812 V, bootdrv_t,
+* ff_hot), and the driver's devices then see at most 1.9830 V, Mcb's gate on the bench's ckb
+* line, which its kit inverter drives 3 mV over VDD.
 * Internal nodes bt, bb and n keep these names: benches reach them.
 
 .subckt bootdrv in g ck ckb vdd vss nc=2
@@ -54,6 +57,9 @@ Xck n ck bb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.
 Xnt n g bb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * n to vdd while ck is low: 1 um against Mnt, as in bootsw
 Xpn n ck vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummy on n (source and drain on n, gate ckb, body vdd), as in bootsw: its channel forms as ckb
+* falls and takes from n the channel charge that Mpn gives it as ck rises; 1 um, Mpn's width
+Xdn n ckb n vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire load estimate on the gate line within the driver: 1 fF (each bootpass adds its own)
 Cgw g vss 1f
 .ends bootdrv

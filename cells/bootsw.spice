@@ -2,8 +2,8 @@
 * Ports: in out ck ckb vdd vss
 *   in   low-impedance side; the bootstrap capacitor's bottom plate bb follows it while on
 *   out  the switched node
-*   ck   high = on (gate g held at v(in) + Vb, Vb = 1.43 V at ss_cold, 1.40 V and more at ff_hot
-*        in sw_ron), low = off (g at vss); ckb its complement
+*   ck   high = on (gate g held at v(in) + Vb; Vb at least 1.41 V at ss_cold and 1.43 V at
+*        ss_hot, extracted, sw_ron and bootsw_ron), low = off (g at vss); ckb its complement
 *
 * Operation. ck low: Mcb holds bb at vss and Mct (gate g = vss) holds bt at vdd, so Cb holds
 * VDD; Mpn holds n at vdd, which keeps Mgt off and Mgx on, so g sits on bb = vss: the switch is
@@ -20,7 +20,16 @@
 * earlier cell, whose node between the two discharge devices floated and was flung to 3 V by the
 * solver at default tolerance). Here every device's terminals span at most the capacitor's
 * voltage or the supply: g - bb <= bt - bb = v(Cb) <= VDD while Mgt conducts, and Mgx clamps it
-* after. sw_ron prints every device's largest |Vds|, |Vgs| and |Vgd|, steady and on edges.
+* after. On the rising edge bb dips below vss while Cb shares its charge with g, before Mib ties
+* bb to in, and Mct still holds bt at vdd for that moment: g - bb reads 1.73 V at ss_cold (sw_ron,
+* extracted), under the 1.98 V bound. sw_ron prints every device's largest |Vds|, |Vgs| and |Vgd|,
+* steady and on edges.
+* Clock feedthrough. In the off state n - bb is exactly VDD (Mgx, Mnt, Mck), so any charge that
+* the rising edge puts on n (Mpn's channel, as ck rises) or takes from bb (Mcb's channel, as ckb
+* falls) shows over VDD: 1.9871 V at ff_hot before the dummy Mdn, 1.9815 V with it (sw_ron,
+* extracted); g follows bb's dip, so Mct's |Vgs| reads 1.9828 V, and Mcb's gate sees the bench's
+* ckb line, which its kit inverter drives to 1.9833 V.
+* The nwell of Mpn and Mdn sits on vdd.
 * The nwell of Mct and Mgt sits on bt, the highest node.
 * Drawn by layout/draw.py: the benches simulate the extracted cell, whose wiring and Cb's
 * bottom plate to the substrate come from the extraction (the estimates of the wire on g, 1 fF,
@@ -29,15 +38,16 @@
 * reach them.
 
 .subckt bootsw in out ck ckb vdd vss
-* switch: W 2 um gives Ron at most 0.61 kOhm at ss_cold over 0.3 V to VDD - 0.3 V (sw_ron),
+* switch: W 2 um gives Ron at most 0.62 kOhm at ss_cold over 0.3 V to VDD - 0.3 V (sw_ron,
+* extracted; 0.95 kOhm at ss_hot, bootsw_ron),
 * a few ns with INT1's 1 pF and 4 pF; minimum L for the lowest Ron per gate charge
 Xsw out g in vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bootstrap capacitor 71 fF (5.8 um square): several times the load on g (Msw, Mib and Mct
-* gates, Mgt and Mgx drains, the nwell, the wire): g - in is 0.88 VDD at ss_cold; at ff_hot Cb
-* spills charge into vdd through Mct while g rises and leaks while on, so g - in is 0.75 VDD at
-* the start of the phase and 0.71 VDD (1.40 V) at its end (sw_ron; the earlier 62 fF cell read
-* 1.38 V at ss_cold and 1.39 V at ff_hot on the same bench)
-XCb bt bb sky130_fd_pr__cap_mim_m3_1 W=5.8 L=5.8 MF=1
+* bootstrap capacitor about 140 fF (6.4 um x 10.4 um, the height of the cell's drawing): the
+* drawn load on g and bt (Msw, Mib and Mct gates, Mgt and Mgx drains, bt's n-well, the wire),
+* about 18 fF in all, took a fifth of the boost from the earlier 71 fF (5.8 um square: g - in
+* 1.30 V and Ron 1.187 kOhm at ss_hot, bootsw_ron, extracted); at about 140 fF g - in is 1.43 V
+* and Ron 0.947 kOhm there, the worst corner (bootsw_ron, extracted)
+XCb bt bb sky130_fd_pr__cap_mim_m3_1 W=6.4 L=10.4 MF=1
 * bottom plate to vss while off, and the pull-down that starts the turn-off: 2 um so that it
 * overpowers Mib (0.42 um, gate still boosted) within a fraction of a ns and carries Cb and g down
 Xcb bb ckb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,7 +56,8 @@ Xcb bb ckb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 Xct bt g vdd bt sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bottom plate to in while on (Vgs = boosted VDD): minimum width, so that Mcb wins the short
 * fight at the falling edge and draws little from in; it carries only the charge of Cb's bottom
-* plate (bb settles on in within about 1.5 ns at ss_cold)
+* plate (bb settles on in within 10 mV about 2.2 to 2.9 ns after ck crosses VDD/2 at ss_cold,
+* sw_ron, extracted, with the 140 fF Cb)
 Xib bb g in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * top plate to gate while on (gate n = bb); 1 um lets g rise in about 1 ns; body on bt
 Xgt g n bt bt sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,4 +73,11 @@ Xnt n g bb vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42
 * n to vdd while ck is low: 1 um against Mnt's 0.42/0.5 um, so n rises quickly at the falling
 * edge (0.7 um made the turn-off at ss_cold twice as slow in a sw_ron-type run)
 Xpn n ck vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummy on n (its source and drain both on n, gate ckb, body vdd): when ck rises, Mpn's channel
+* charge leaves partly into n and lifted n a few mV above vdd while Mpn still held it (n - bb
+* 1.9871 V at ff_hot, sw_ron, extracted); ckb falls with ck rising, and this device's channel
+* forms then and takes that charge from n. 1 um, Mpn's width: the dummy takes all its channel
+* charge from n, Mpn gives n about half of its own, and the rest covers ck's coupling onto n
+* through Mck and the wire (2 um took n - bb only 0.8 mV lower in a trial on the extracted cell)
+Xdn n ckb n vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bootsw

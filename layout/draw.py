@@ -584,27 +584,30 @@ def ota1(layout, sizes=OTA1, gates=OTA1_GATES, trunk_x=None, show_spans=False):
 
 
 # ---- bootsw ------------------------------------------------------------------------------------
-# device sizes (W um, L um, fingers), as cells/bootsw.spice; Cb is W x L of the MIM
+# device sizes (W um, L um, fingers), as cells/bootsw.spice; Cb is W x L of the MIM (10.4 um: the
+# cell's height less the tap ring and the bottom plate's margins, so that Cb grows without
+# widening the cell more than 0.6 um)
 BOOTSW = {
     "Msw": (2, 0.15, 1), "Mcb": (2, 0.15, 1), "Mgx": (1.5, 0.15, 1),
     "Mib": (0.42, 0.15, 1), "Mck": (0.42, 0.15, 1), "Mnt": (0.42, 0.5, 1),
-    "Mct": (0.5, 0.15, 1), "Mgt": (1, 0.15, 1), "Mpn": (1, 0.15, 1),
-    "Cb": (5.8, 5.8),
+    "Mct": (0.5, 0.15, 1), "Mgt": (1, 0.15, 1), "Mpn": (1, 0.15, 1), "Mdn": (1, 0.15, 1),
+    "Cb": (6.4, 10.4),
 }
 BOOTSW_GATES = {"Msw": "g", "Mcb": "ckb", "Mgx": "n", "Mib": "g", "Mck": "ck", "Mnt": "g",
-                "Mct": "g", "Mgt": "n", "Mpn": "ck"}
+                "Mct": "g", "Mgt": "n", "Mpn": "ck", "Mdn": "ckb"}
 BOOTSW_PORTS = ["in", "out", "ck", "ckb", "vdd", "vss"]
 # trunk x positions (nm), by hand from the spans that --spans prints, 0.7 apart (all overlap)
-BOOTSW_TRUNKS = {"out": 500, "in": 1300, "ck": 2000, "vdd": 2700, "n": 3400, "g": 4100, "bt": 7200,
+BOOTSW_TRUNKS = {"out": 500, "in": 1300, "ck": 2000, "vdd": 2700, "n": 3400, "g": 4800, "bt": 7200,
                  "ckb": 10300, "vss": 11000, "bb": 11900}
 
 
 def bootsw(layout, sizes=BOOTSW, gates=BOOTSW_GATES, trunk_x=None, show_spans=False):
     """The bootstrapped switch. From the bottom: the NMOS row in a p-tap ring on vss (switch,
     the three small devices on one diffusion, the gate discharge, the bottom-plate pull-down),
-    over it two n-wells, one on bt (Mct, Mgt) and one on vdd (Mpn), each in its n-tap ring;
-    Cb at the right. Every port's met3 trunk runs to the cell's top edge, where the level above
-    meets it."""
+    over it two n-wells, one on bt (Mct, Mgt) and one on vdd (Mpn and the dummy Mdn), each with
+    one n-tap bar; Cb at the right, as tall as the cell, its top plate reached by a met4 strap
+    from the bt trunk near its top edge. Every port's met3 trunk runs to the cell's top edge,
+    where the level above meets it."""
     c = Cell(layout, "bootsw")
     S = lambda kind, pattern, bars, sd: Strip(sizes, gates, kind, pattern, bars, sd)
     trunk_x = dict(BOOTSW_TRUNKS if trunk_x is None else trunk_x)
@@ -640,10 +643,11 @@ def bootsw(layout, sizes=BOOTSW, gates=BOOTSW_GATES, trunk_x=None, show_spans=Fa
     # devices; stripes and stubs down into one zone of tracks under both wells. The wells are
     # kept small: bt's well loads the boosted node (its junction to the substrate is Magic's
     # largest capacitance on bt: 6 fF for the first drawing's ringed well of 28 um2).
-    wells = [("vdd", [S("p", ["n", "Mpn", "vdd"], {"ck": ("bot", "right")}, down("n", "vdd"))]),
+    wells = [("vdd", [S("p", ["n", "Mpn", "vdd"], {"ck": ("bot", "right")}, down("n", "vdd")),
+                      S("p", ["n", "Mdn", "n"], {"ckb": ("bot", "right")}, down("n"))]),
              ("bt", [S("p", ["vdd", "Mct", "bt"], {"g": ("bot", "right")}, down("vdd", "bt")),
                      S("p", ["bt", "Mgt", "g"], {"n": ("bot", "right")}, down("bt", "g"))])]
-    z_p = Zone("p", ring_y2 + 100, [["vdd"], ["n"], ["bt", "ck"], ["g"]])
+    z_p = Zone("p", ring_y2 + 100, [["ckb"], ["vdd"], ["n"], ["bt", "ck"], ["g"]])
     zones.append(z_p)
     y = z_p.y + z_p.height + bar + margin   # the diffusions' lower edge
     wx = 0
@@ -683,7 +687,7 @@ def bootsw(layout, sizes=BOOTSW, gates=BOOTSW_GATES, trunk_x=None, show_spans=Fa
     cap = mim(c, cap_x, cap_y, wc, lc, plate=(cap_x - CAPM_M3 - trunk_x["bb"] + TRUNK // 2, 0, 0, 0))
     ends = {net: [cell_top - 300] for net in BOOTSW_PORTS}
     ends["bb"] = [cap_y + 500]
-    strap = cap[3] + CAPM_KEEP + 300      # the bt trunk's lower end stays 1.34 off the capm
+    strap = cap[3] - 500                  # bt's met4 strap meets the top plate near its top edge
     ends["bt"] = [strap]
     spans = trunks(c, zones, trunk_x, ends)
     for net, (y1, y2) in spans.items():   # capm.11: only bb's met3 within 1.34 of the capm
@@ -691,9 +695,8 @@ def bootsw(layout, sizes=BOOTSW, gates=BOOTSW_GATES, trunk_x=None, show_spans=Fa
         near_x = trunk_x[net] + TRUNK // 2 > cap[0] - CAPM_KEEP
         assert net == "bb" or not (near_x and near_y), f"trunk {net} is within 1.34 um of Cb"
     xt = trunk_x["bt"]
-    via3(c, xt, strap)                     # top plate: met4 from Cb up and over to the bt trunk
+    via3(c, xt, strap)                     # top plate: met4 from Cb's top plate over to the bt trunk
     c.box("m4", xt - 250, strap - 250, cap[0] + 1000, strap + 250)
-    c.box("m4", cap[0] + 500, cap[3] - 500, cap[0] + 1000, strap + 250)
     for net in BOOTSW_PORTS:               # every port labelled at its trunk's top end
         c.label("m3_label", net, trunk_x[net], spans[net][1] - 200)
     for z in zones:

@@ -259,8 +259,19 @@ name the bench and corner that gave them, and say schematic or extracted.
   VDD) because bt and n were still settling 50 ns after the edge; 1/0.3 um recharges to within
   1 mV in 19 ns.
 - **Edge stress stays a few mV over 1.98 V at ff_hot** (sw_ron and bootdrv_t): clock feedthrough
-  on the rising edge (n 2.6 mV above VDD through Mpn, bb 2.0 mV below vss through Mcb). Open: see
-  the pending list.
+  on the rising edge. In the off state n - bb is exactly VDD (Mgx, Mnt, Mck), so any charge on n or
+  off bb shows over the bound. The waveform (sw_ron's stress switch, ff_hot, extracted bootsw)
+  shows ckb falling first and fast while ck rises slowly: n rose 5 mV above vdd while Mpn, still
+  on, passed its channel charge and ck's coupling (ck to n 1.7 fF with the wire), and bb fell
+  2.6 mV as Mcb's channel left it. A larger Cb did not change either (both are the current of the
+  coupling through the holding device, not a charge shared on a floating node). Fix (partial): a
+  dummy pfet Mdn on n (source and drain on n, gate ckb, 1 um) whose channel forms as ckb falls and
+  takes Mpn's charge: n - bb 1.9871 V to 1.9815 V (sw_ron, ff_hot, extracted), the same in
+  bootdrv (1.9846 V to 1.9812 V, bootdrv_t, schematic). Open: see the pending list.
+- **The largest device voltage at ff_hot is now the bench's ckb line** (1.9833 V in sw_ron,
+  1.9830 V in bootdrv_t): Mcb's gate is the line, and the kit inverter that drives it bumps 3.3 mV
+  over VDD when its input rises, before its output falls (the charge through its own
+  gate-to-drain capacitance into the 150 fF line). No change inside the cell moves it. Open.
 - **y1's common mode misses at ss_cold (64 mV, conv, extracted int1).** INT1 has the same weak
   common-mode ratio (2 Cm against Ci1 = 1/8) that R14 found in INT2; found after int1 was drawn.
   Open: see the pending list.
@@ -286,7 +297,16 @@ name the bench and corner that gave them, and say schematic or extracted.
   outer channel.
 - **bootsw's on-resistance 1.27 kOhm at ss_hot when first drawn.** The ringed 28 um^2 n-well on
   bt put 6 fF of junction capacitance on the boosted node. Fix: small wells with a single tap bar
-  (1.187 kOhm). Still over the project's own 1.0 kOhm row: pending.
+  (1.187 kOhm). Still over the project's own 1.0 kOhm row. Cause: about 18 fF on g and bt against
+  Cb's 71 fF kept g - in at 1.30 V at ss_hot. Fix: Cb about 140 fF (6.4 x 10.4 um, as tall as the
+  cell, which grows 0.6 um wide and 0.5 um high; its top plate now reached by a met4 strap near
+  its top edge): 0.947 kOhm at ss_hot, 0.36 to 0.62 kOhm at the other corners (bootsw_ron,
+  extracted), g - in 1.43 V at ss_hot.
+- **The dummy's ckb track ran beside g** in the first drawing of Mdn: a new met2 track in the
+  wells' zone beside g's, and Mdn's gate stub under the g trunk, put 0.67 fF from ckb on g
+  (0.05 fF before) and g dipped 4.9 mV below vss at ff_hot (Mct's |Vgs| 1.9849 V, sw_ron,
+  extracted). Fix: ckb's track at the zone's lower edge, beside vdd only, and the g trunk moved off
+  the stub (0.16 fF; Mct's |Vgs| 1.9828 V).
 - **xp ran between the p1 and p2b tracks in int1** (11.4 and 10.2 fF extracted), and the two
   halves were not mirrored (outn 5 fF more to vss than outp). Fix: the halves mirrored, a net and
   its twin on one track, no clock beside an analog node and only supplies beside xp and xn (4.1
