@@ -27,6 +27,9 @@ sw_ron: on-resistance of each switch kind over its signal range, one bootsw's ch
 *   and the floating node between the earlier cell's two discharge devices jumped to 3 V, a
 *   solver artefact that tighter settings removed. At ff_hot, steps of at most 50 ps changed
 *   boot_stress_peak_v by 7 uV and the other bootstrapped-switch figures by less than 0.1%.
+*   With the dummy Mdn and the 140 fF Cb (the stress switch alone, extracted bootsw, ff_hot),
+*   steps of at most 50 ps moved the peak by 0.07 mV and n - bb by less than 0.01 mV, and
+*   reltol 1e-6 moved them by 0.2 mV and 0.03 mV.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

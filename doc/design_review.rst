@@ -59,8 +59,9 @@ kind. Figures of the conversion runs come from the CI run named in the README.
    * - R10
      - mid-rail switches need bootstrapped gates
      - sw_ron, bootsw_ron, bootdrv_t
-     - met on the schematic: 0.84 kOhm at most (sw_ron, ss_cold); the drawn switch reads
-       1.187 kOhm at ss_hot against the project's own 1.0 kOhm row (pending)
+     - met: 0.62 kOhm at most at ss_cold (sw_ron, extracted); the drawn switch reads 0.947 kOhm
+       at ss_hot against the project's own 1.0 kOhm row (bootsw_ron, extracted), after its
+       bootstrap capacitor grew from 71 fF to about 140 fF
    * - R11
      - CI time
      - the loop's speed and the CI time, in the README
@@ -85,9 +86,10 @@ kind. Figures of the conversion runs come from the CI run named in the README.
    * - R15
      - the bootstrapped switch overstressed a device
      - sw_ron and bootdrv_t at ss_cold and ff_hot: every device's largest Vds, Vgs and Vgd
-     - steady stress met (1.0 VDD); edges missed at ff_hot by a few mV of clock feedthrough:
-       1.9846 V (schematic), 1.9871 V (extracted bootsw) against 1.98 V, from 2.10 V before the
-       rework; pending
+     - steady stress met (1.0 VDD); edges missed at ff_hot: 1.9833 V (sw_ron, extracted bootsw)
+       and 1.9830 V (bootdrv_t) against 1.98 V, from 2.10 V before the rework and 1.9871 V before
+       the dummy Mdn on n; the figure is now Mcb's gate on the bench's ckb line, which the kit
+       inverter drives 3 mV over VDD, and inside the cells 1.9828 V (Mct); pending
    * - R16
      - the first integrator's noise before drawing
      - int1_noise (.noise of the held phase, referred to the input, an estimate)

@@ -54,9 +54,9 @@ extracted netlist):
 | configuration | DRC, LVS | rows on the extracted netlist | area | layout fault |
 |---|---|---|---|---|
 | ota1.toml | 0 errors, match | gain 94.8 dB worst (ff_hot), 105.26 to 108.99 dB in 20 samples | 1,684.8 um^2 | a finger typed on gn3: caught by LVS |
-| int1.toml | 0 errors, match (196 devices) | stability 79.9 deg worst (ff_cold) | 46,356 um^2 | a missing via3 where the side channels turn: caught by LVS |
+| int1.toml | 0 errors, match (196 devices) | stability 79.9 deg worst (ff_cold) | 46,732 um^2 | a missing via3 where the side channels turn: caught by LVS |
 | int1sw.toml | 0 errors, match | Ci1/Cs1 3.998 both sides, all corners | 20,087 um^2 | a Ci1 unit on the other side's y1: caught by LVS |
-| bootsw.toml | 0 errors, match | on-resistance 1.187 kOhm at ss_hot against the project's 1.0 kOhm: missed (pending) | 234.3 um^2 | none |
+| bootsw.toml | 0 errors, match | on-resistance 0.947 kOhm worst (ss_hot) against the project's 1.0 kOhm (bootsw_ron, extracted; this row from the cell's own run after Cb grew to about 140 fF) | 251.7 um^2 | none |
 
 The first integrator as drawn (`make layout-plot`; doc/plots/int1_layout.png): int1sw's
 common-centroid capacitor array in the middle, the two ota1 halves above it (one the mirror of
@@ -79,7 +79,7 @@ The project's own rows and figures shown but not locked:
 | bias_current: current into ibias against 1 uA | within 2% | +0.14% | ff_hot | ota1_dc |
 | int1_boot_drive, int2_boot_drive | 0.9 VDD | 0.932 VDD | ff_hot | int1_loop, extracted int1 |
 | boot_stress_steady, bootdrv_stress_steady: largest device voltage, steady | 1.0 VDD | 1.0 VDD | ss_cold | sw_ron, bootdrv_t |
-| boot_stress_edges, bootdrv_stress_edges: largest device voltage, edges | 1.98 V | 1.9871 V, 1.9846 V (missed, pending) | ff_hot | sw_ron (extracted bootsw), bootdrv_t |
+| boot_stress_edges, bootdrv_stress_edges: largest device voltage, edges | 1.98 V | 1.9833 V, 1.9830 V (missed, pending: Mcb's gate on the bench's ckb line; inside the cells 1.9828 V and 1.9827 V) | ff_hot | sw_ron (extracted bootsw), bootdrv_t (single runs after the dummy Mdn) |
 | clk_gap12, clk_gap21: non-overlap | 5 to 30 ns | 7.20 ns | ff_cold | clkgen_t, schematic |
 | clk_pc_before_p2h, clk_p2h_before_p1a: the adder's plates held through the decision | 0.5 ns, 2 ns | 1.41 ns, 5.38 ns | ff_cold | clkgen_t, schematic |
 | comp_delay: 1 mV decision | at most 20 ns | 2.87 ns | ss_cold | comp_t, schematic |

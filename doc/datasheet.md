@@ -48,9 +48,9 @@ row. Nothing here comes from a model: the Python model is not built yet.
 | comparator decision for 1 mV | 2.87 ns (ss_cold) | comp_t, schematic |
 | comparator offset, 10 mismatch samples at tt | 8.4 mV sigma (the loop shapes it like quantization error) | comp_t, schematic |
 | clock non-overlap | 7.2 ns (ff_cold) to 16.0 ns (ss_cold) | clkgen_t, schematic |
-| bootstrapped switch on-resistance, 0.3 V to VDD-0.3 V | 0.84 kOhm (ss_cold, schematic); 1.187 kOhm (ss_hot, extracted) | sw_ron, bootsw_ron |
+| bootstrapped switch on-resistance, 0.3 V to VDD-0.3 V | 0.62 kOhm (ss_cold, extracted); 0.947 kOhm (ss_hot, extracted) | sw_ron, bootsw_ron |
 | area: ota1 (one half of INT1's OTA) | 1,684.8 um^2 (36.8 x 45.8 um) | drawn outline |
-| area: INT1 (both ota1 halves, switches, capacitor array) | 46,356 um^2 (123.0 x 376.9 um) | drawn outline |
+| area: INT1 (both ota1 halves, switches, capacitor array) | 46,732 um^2 (124.0 x 376.9 um) | drawn outline |
 
 Not yet measured: dynamic range and SNDR (they need the model). Not drawn: bias, clkgen, INT2,
 the adder, the comparator.

@@ -271,7 +271,10 @@ name the bench and corner that gave them, and say schematic or extracted.
 - **The largest device voltage at ff_hot is now the bench's ckb line** (1.9833 V in sw_ron,
   1.9830 V in bootdrv_t): Mcb's gate is the line, and the kit inverter that drives it bumps 3.3 mV
   over VDD when its input rises, before its output falls (the charge through its own
-  gate-to-drain capacitance into the 150 fF line). No change inside the cell moves it. Open.
+  gate-to-drain capacitance into the 150 fF line). No change inside the cell moves it. A dummy
+  nfet on bb gated by ck (against Mcb's channel charge) was tried on the extracted cell and not
+  drawn: at 2 um it took bb's dip from 2.9 to 1.3 mV and Mct's |Vgs| to 1.9813 V, the ck line's
+  own level against vdd (1.9812 V), and left the figure where it was. Open.
 - **y1's common mode misses at ss_cold (64 mV, conv, extracted int1).** INT1 has the same weak
   common-mode ratio (2 Cm against Ci1 = 1/8) that R14 found in INT2; found after int1 was drawn.
   Open: see the pending list.
