@@ -9,9 +9,9 @@
 * Parameter nc: the bootstrap capacitor in units of 71 fF (the first bootsw's), chosen by the
 * parent for its gate load (the driver's own, about 8 fF, plus about 5.5 fF for each 2 um
 * bootpass gate and its wire), so that Vb stays at the single switch's level or above: nc = 4
-* for four pass devices and nc = 3 for two give g - in at least 1.436 V at ss_cold and 1.616 V
-* at ff_hot (bootdrv_t; 1.607 V with the dummy Mdn), against the first bootsw's 1.428 V and
-* 1.405 V (sw_ron).
+* for four pass devices and nc = 3 for two give g - in at least 1.433 V at ss_cold and 1.607 V
+* at ff_hot (bootdrv_t, with the dummy Mdn), against the bootsw's 1.408 V and 1.504 V (sw_ron,
+* extracted, its 140 fF capacitor).
 * Operation and device stress as in bootsw (design review, finding R15): ck low: Mcb holds bb on
 * vss and Mct holds bt on vdd, Mpn holds n on vdd, Mgx holds g on bb. ck rises: Mck pulls n to
 * bb, Mgt connects bt to g, Mib connects bb to in. ck falls: Mcb pulls bb down against the

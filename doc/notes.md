@@ -46,7 +46,9 @@ name the bench and corner that gave them, and say schematic or extracted.
   the int1 run at ss_cold.
 - **Two bootsw devices see slightly more than VDD.** Mgp's drain-source while the switch is on is
   v(in) + Vt: 1.96 V at ss_cold, 2.02 V at ff_hot, with edges overshooting to 2.10 V at ff_hot
-  (sw_ron runs). Open: not yet reworked.
+  (sw_ron runs). Fixed since: the gate discharges into bb, the capacitor's bottom plate, with no
+  device from g to vss (design review, finding R15; the section on the shared bootstrap drivers
+  has what remains on the edges).
 
 ## Clock generator and comparator (clkgen, comp)
 
