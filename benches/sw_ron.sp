@@ -15,7 +15,7 @@ sw_ron: on-resistance of each switch kind over its signal range, one bootsw's ch
 *   so that out follows in and every turn-on and turn-off happens at a settled level). Its ck
 *   and ckb come from kit inverters, ckb one inverter later than ck as in clkgen, each final
 *   inverter loaded with 150 fF (clkgen's assumed phase-line load): edges of about 0.5 to 2 ns.
-*   For each of the nine devices: the largest |Vds|, |Vgs| and |Vgd| in steady state (every
+*   For each of the ten devices: the largest |Vds|, |Vgs| and |Vgd| in steady state (every
 *   instant after the first 150 ns except from 1 ns before to 50 ns after each clock edge of the
 *   bench source), names stress_DEV_vXX_st_v, and at any instant, edges included,
 *   stress_DEV_vXX_pk_v. boot_stress_steady_vdd is the largest steady one as a share of VDD,
@@ -27,6 +27,9 @@ sw_ron: on-resistance of each switch kind over its signal range, one bootsw's ch
 *   and the floating node between the earlier cell's two discharge devices jumped to 3 V, a
 *   solver artefact that tighter settings removed. At ff_hot, steps of at most 50 ps changed
 *   boot_stress_peak_v by 7 uV and the other bootstrapped-switch figures by less than 0.1%.
+*   With the dummy Mdn and the 140 fF Cb (the stress switch alone, extracted bootsw, ff_hot),
+*   steps of at most 50 ps moved the peak by 0.07 mV and n - bb by less than 0.01 mV, and
+*   reltol 1e-6 moved them by 0.2 mV and 0.03 mV.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -147,8 +150,8 @@ while k lt 13
   let st = st * ((time lt (tf - 1e-9)) + (time gt (tf + 50e-9)))
   let k = k + 1
 end
-let stv = unitvec(27)
-let pkv = unitvec(27)
+let stv = unitvec(30)
+let pkv = unitvec(30)
 * Msw: drain v(sout), gate v(xst.g), source v(sin)
 let a = abs(v(sout)-v(sin))
 let stress_sw_vds_st_v = vecmax(a*st)
@@ -302,6 +305,22 @@ let stress_pn_vgd_pk_v = vecmax(a*lv)
 let stv[26] = stress_pn_vgd_st_v
 let pkv[26] = stress_pn_vgd_pk_v
 print stress_pn_vds_st_v stress_pn_vds_pk_v stress_pn_vgs_st_v stress_pn_vgs_pk_v stress_pn_vgd_st_v stress_pn_vgd_pk_v
+* Mdn (dummy): drain and source v(xst.n), gate v(ckb3)
+let a = abs(v(xst.n)-v(xst.n))
+let stress_dn_vds_st_v = vecmax(a*st)
+let stress_dn_vds_pk_v = vecmax(a*lv)
+let stv[27] = stress_dn_vds_st_v
+let pkv[27] = stress_dn_vds_pk_v
+let a = abs(v(ckb3)-v(xst.n))
+let stress_dn_vgs_st_v = vecmax(a*st)
+let stress_dn_vgs_pk_v = vecmax(a*lv)
+let stv[28] = stress_dn_vgs_st_v
+let pkv[28] = stress_dn_vgs_pk_v
+let stress_dn_vgd_st_v = stress_dn_vgs_st_v
+let stress_dn_vgd_pk_v = stress_dn_vgs_pk_v
+let stv[29] = stress_dn_vgd_st_v
+let pkv[29] = stress_dn_vgd_pk_v
+print stress_dn_vds_st_v stress_dn_vds_pk_v stress_dn_vgs_st_v stress_dn_vgs_pk_v stress_dn_vgd_st_v stress_dn_vgd_pk_v
 let boot_stress_steady_vdd = vecmax(stv)/v(vdd)[0]
 let boot_stress_peak_v = vecmax(pkv)
 print boot_stress_steady_vdd boot_stress_peak_v
