@@ -35,9 +35,13 @@ Xl1cp vcm  l1p  gva vss bootpass w=2
 Xl1cn vcm  l1n  gva vss bootpass w=2
 Xl2yp y2n  l2p  p1a p1ab vdd vss bootsw
 Xl2yn y2p  l2n  p1a p1ab vdd vss bootsw
-* phase 2 held through the decision (p2h): Ca1's plate to y1, same side; Ca2's plate to vcm
-Xl1yp y1p  l1p  p2h p2hb vdd vss bootsw
-Xl1yn y1n  l1n  p2h p2hb vdd vss bootsw
+* phase 2 held through the decision (p2h): Ca1's plate to y1, same side; Ca2's plate to vcm.
+* Xl1y's in side (its bootstrap capacitor's bottom plate follows it) is l1, its out side y1: p2h
+* falls in phase 1, when y1 floats on INT1's Ci1, and a bootsw draws charge from its in side at
+* turn-off; drawn from l1 it is gone when p1a resets l1, drawn from y1 it would stay in Ci1 as a
+* common-mode error of y1.
+Xl1yp l1p  y1p  p2h p2hb vdd vss bootsw
+Xl1yn l1n  y1n  p2h p2hb vdd vss bootsw
 Xdvh  vcm  gvh  p2h p2hb vdd vss bootdrv nc=3
 Xl2cp vcm  l2p  gvh vss bootpass w=2
 Xl2cn vcm  l2n  gvh vss bootpass w=2

@@ -45,10 +45,15 @@ XCi1p4 xp y1p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
 * gates with little loss), carry both inverter gates with x; bottom on x (the driving side)
 XCcnp gnp xp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 XCcpp gpp xp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
-* CMFB: 0.375 pF from cmp to each x, 0.375 pF from cmn to each x (2 Cm / Ci1 = 1/8 of a
-* common-mode error removed a cycle); bottom on the cm node
-XCmpp xp cmp sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
-XCmpn xn cmp sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
+* CMFB: 0.75 pF from cmp to each x, 0.75 pF from cmn to each x (the Cc unit); bottom on the cm
+* node. Each cycle y1's common-mode error keeps Ci1/(Ci1 + 2 Cm) = 80% of itself, and it settles
+* at Q/(2 Cm), Q the common-mode charge that y1 gains or loses in a cycle; most of Q is taken
+* from y1 while it floats in phase 1, by the switches that open on it then (INT2's sampling
+* switch at p2d's fall, the adder's Ca1 switch at p2h's fall). With 0.375 pF and those switches'
+* bootstrap side on y1, 98 mV at ff_cold (conv, extracted int1). Larger costs noise: 2 Cm adds to
+* the summing node's gain (int1_noise, about 0.9 dB of implied DR at ff_hot for 0.375 to 0.75 pF).
+XCmpp xp cmp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
+XCmpn xn cmp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 
 *** capacitors, n half
 XCs1n xn an sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
@@ -58,8 +63,8 @@ XCi1n3 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
 XCi1n4 xn y1n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
 XCcnn gnn xn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 XCcpn gpn xn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
-XCmnp xp cmn sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
-XCmnn xn cmn sky130_fd_pr__cap_mim_m3_1 W=13.54 L=13.54 MF=1
+XCmnp xp cmn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
+XCmnn xn cmn sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 
 *** reference low: vrefn (0.41 to 0.59 V) to a, plain nfet, Vgs >= 1.2 V
 * 2 um / 0.15 um: about 1 kOhm at ss_cold, small against the OTA's settling in phase 2

@@ -17,9 +17,14 @@ Xsw vcm vp2 a2p a2n x2p x2n gn2p gn2n gp2p gp2n out2p out2n y2p y2n cm2p cm2n
 * the two OTA halves
 Xotap gn2p gp2p out2p vcn2 vcp2 vdd vss ota2
 Xotan gn2n gp2n out2n vcn2 vcp2 vdd vss ota2
-* sampling y1 on Cs2's bottom plate while p2d (opens after p2)
-Xsyp y1p a2p p2d p2db vdd vss bootsw
-Xsyn y1n a2n p2d p2db vdd vss bootsw
+* sampling y1 on Cs2's bottom plate while p2d (opens after p2). The bootsw's in side (the one
+* its capacitor's bottom plate follows) is a2, its out side y1: at its turn-off the bootsw draws
+* charge from its in side (Mib still conducts into the falling bottom plate), and when p2d falls
+* y1 already floats on Ci1 (INT1's output switch opened with p2), so charge drawn from y1 would
+* stay in Ci1 as a common-mode error of y1. Drawn from a2 it does no harm: Cs2's top plate
+* already floats, and a2 is put on vcm in phase 1.
+Xsyp a2p y1p p2d p2db vdd vss bootsw
+Xsyn a2n y1n p2d p2db vdd vss bootsw
 * Cs2's bottom plate to vcm while p1d: one driver (nc = 3 for two pass devices), two pass devices
 Xdv1 vcm gv1 p1d p1db vdd vss bootdrv nc=3
 Xsvp vcm a2p gv1 vss bootpass w=2

@@ -14,8 +14,8 @@ Plan, north at the top (the OTA side), south the input and reference side:
     small MIMs  two columns either side of the summing-node channel:
                     Ccnp  | x |  Ccnn        19.21 um: bottom on x, top on gn
                     Ccpp  | x |  Ccpn        19.21 um: bottom on x, top on gp
-                    Cmpp  | x |  Cmpn        13.54 um: top on x, bottom on cmp
-                    Cmnp  | x |  Cmnn        13.54 um: top on x, bottom on cmn
+                    Cmpp  | x |  Cmpn        19.21 um: top on x, bottom on cmp
+                    Cmnp  | x |  Cmnn        19.21 um: top on x, bottom on cmn
     big MIMs    27.24 um units (1.5 pF), two columns, a dummy at each end (both plates on vss):
                     D     | x |  D
                     Ci1p  | x |  Ci1n
@@ -52,8 +52,8 @@ y1n, ap, vss, vdd, y1p; the east side mirrored with n and p swapped), met3 links
 south for y1. The vss and vdd spines join the north and south groups on each side (vss also
 takes the dummies); the groups' shared tracks join the two sides.
 
-Size: 67.58 x 297.23 um (20,087 um2), origin at the lower left corner, axis at x = 33.79.
-Pins (label text = port), x in um; north labels at y = 296.73 (y1p, y1n at 296.43), on met3
+Size: 67.58 x 308.57 um (20,853 um2), origin at the lower left corner, axis at x = 33.79.
+Pins (label text = port), x in um; north labels at y = 308.07 (y1p, y1n at 307.77), on met3
 except gnp gnn gpp gpn on met4 (the Cc top-plate lines):
     y1p 0.25  cmp 9.18  gpp 10.38  gnp 11.18  p2b 17.965  p2 18.765  outp 19.965  p1 20.665
     p1b 21.365  vp1 22.065  vdd 22.765  xp 33.04  xn 34.54  outn 47.615  gnn 56.4  gpn 57.2
@@ -89,7 +89,7 @@ SIZES = {
 }
 BIG = nm(27.24)     # Cs1 and Ci1 unit, 1.5 pF
 CC = nm(19.21)      # Ccn, Ccp, 0.75 pF
-CM = nm(13.54)      # Cm, 0.375 pF
+CM = nm(19.21)      # Cm, 0.75 pF (the Cc unit)
 PITCH_BIG = BIG + MIM_GAP
 
 # the p half's groups of switches: (device, kind, source/drain, gate, drain/source), west to
