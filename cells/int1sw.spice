@@ -20,7 +20,8 @@
 *            cm nodes = out (bootsw): y1 += (Cs1/Ci1)(vin - vref), Cs1/Ci1 = 1/4.
 * MIM values: C = 2 fF/um^2 * (W + 0.15)(L + 0.15); the 1.5 pF unit is 27.24 um square, Ci1 is
 * four units so that Cs1/Ci1 keeps its ratio (edges included). Every capacitor here is 1.5 times
-* its first size (Cs1 was 1 pF), with ota1's main branch: the integrating phase's noise estimate
+* its first size (Cs1 was 1 pF; Cm was then doubled again for y1's common mode, below), with
+* ota1's main branch: the integrating phase's noise estimate
 * (int1_noise) implied 88.4 dB of dynamic range at ff_hot with the first sizes, under the 89 dB
 * that the design review asks for before drawing, and the sampled OTA noise goes as 1/C. Every
 * bottom plate sits on the driven side (a, y1, x for the coupling caps, cm for the CMFB caps).
@@ -50,8 +51,10 @@ XCcpp gpp xp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 * at Q/(2 Cm), Q the common-mode charge that y1 gains or loses in a cycle; most of Q is taken
 * from y1 while it floats in phase 1, by the switches that open on it then (INT2's sampling
 * switch at p2d's fall, the adder's Ca1 switch at p2h's fall). With 0.375 pF and those switches'
-* bootstrap side on y1, 98 mV at ff_cold (conv, extracted int1). Larger costs noise: 2 Cm adds to
-* the summing node's gain (int1_noise, about 0.9 dB of implied DR at ff_hot for 0.375 to 0.75 pF).
+* bootstrap side on y1, 98 mV at ff_cold (conv, extracted int1); with 0.75 pF and that side
+* moved off y1, 25.3 mV at ff_cold and 14.7 mV at ss_cold. A larger Cm costs noise: 2 Cm adds to
+* the summing node's gain (int1_noise at ff_hot, 0.375 to 0.75 pF: 0.85 dB of implied DR lost on
+* the schematic; none with int1 extracted, 87.8 to 87.9 dB, as the noise at x fell as much).
 XCmpp xp cmp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 XCmpn xn cmp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 

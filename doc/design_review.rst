@@ -91,9 +91,10 @@ kind. Figures of the conversion runs come from the CI run named in the README.
    * - R16
      - the first integrator's noise before drawing
      - int1_noise (.noise of the held phase, referred to the input, an estimate)
-     - met on the schematic after a 1.5 times resize: 89.8 dB worst (ff_hot) against 89 dB;
-       with int1 extracted 87.8 dB at ff_hot and 88.6 dB at ss_hot (the x node carries about
-       0.5 pF more; see the pending list)
+     - met on the schematic after a 1.5 times resize: 89.8 dB worst (ff_hot) against 89 dB; since
+       Cm was doubled (R14) 88.96 dB on the schematic, just under; with int1 extracted 87.9 dB at ff_hot and 88.8 dB at ss_hot
+       (87.8 and 88.6 dB before Cm was doubled; the x node carries about 0.5 pF more than the
+       schematic's; see the pending list)
    * - R17
      - the loop bench copied int1's instances
      - int1 brings otap/outp and otan/outn to pins; int1_loop instantiates int1

@@ -54,8 +54,8 @@ extracted netlist):
 | configuration | DRC, LVS | rows on the extracted netlist | area | layout fault |
 |---|---|---|---|---|
 | ota1.toml | 0 errors, match | gain 94.8 dB worst (ff_hot), 105.26 to 108.99 dB in 20 samples | 1,684.8 um^2 | a finger typed on gn3: caught by LVS |
-| int1.toml | 0 errors, match (196 devices) | stability 79.9 deg worst (ff_cold) | 46,356 um^2 | a missing via3 where the side channels turn: caught by LVS |
-| int1sw.toml | 0 errors, match | Ci1/Cs1 3.998 both sides, all corners | 20,087 um^2 | a Ci1 unit on the other side's y1: caught by LVS |
+| int1.toml | 0 errors, match (196 devices) | stability 79.9 deg worst (ff_cold) | 47,750 um^2 | a missing via3 where the side channels turn: caught by LVS |
+| int1sw.toml | 0 errors, match | Ci1/Cs1 3.998 both sides, all corners | 20,853 um^2 | a Ci1 unit on the other side's y1: caught by LVS |
 | bootsw.toml | 0 errors, match | on-resistance 1.187 kOhm at ss_hot against the project's 1.0 kOhm: missed (pending) | 234.3 um^2 | none |
 
 The first integrator as drawn (`make layout-plot`; doc/plots/int1_layout.png): int1sw's
@@ -74,7 +74,7 @@ The project's own rows and figures shown but not locked:
 | comp_missed_mismatch, comp_offset_sigma: 10 samples at tt | 0; shown | 0 missed; offset sigma 8.4 mV | tt | comp_t, schematic |
 | offset_mean, offset_sigma (shown): input-referred offset after auto-zero, 10 samples | none | -0.49 mV mean, 1.45 mV sigma | tt | offset_t, loop |
 | adder_weights: y2's weight over y1's | 2 to 3 | 2.40 | ss_cold | adder_t, schematic |
-| int1_noise_dr (shown, an estimate): DR implied by INT1's noise and kT/C | 89 dB | 87.8 dB (missed; 89.8 dB on the schematic) | ff_hot | int1_noise, extracted int1 |
+| int1_noise_dr (shown, an estimate): DR implied by INT1's noise and kT/C | 89 dB | 87.9 dB (missed; 88.96 dB on the schematic) | ff_hot | int1_noise, extracted int1 |
 | ota1_gain_corners: ota1 gain at every corner | 60 dB | 94.8 dB | ff_hot | ota1_dc, extracted |
 | bias_current: current into ibias against 1 uA | within 2% | +0.14% | ff_hot | ota1_dc |
 | int1_boot_drive, int2_boot_drive | 0.9 VDD | 0.932 VDD | ff_hot | int1_loop, extracted int1 |

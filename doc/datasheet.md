@@ -44,13 +44,13 @@ row. Nothing here comes from a model: the Python model is not built yet.
 | INT1 loop phase margin, integrating phase | 79.9 deg worst (ff_cold, common mode) | int1_loop, extracted int1 |
 | INT2 loop phase margin | 82.4 deg worst (ff_cold) | int2_loop, schematic |
 | INT1 settling, step left after 460 ns | 4.5 to 27.3 ppm (tt, ss_cold, ff_hot) | int1_step, loop |
-| DR implied by INT1's noise and Cs1's kT/C at 125 C (an estimate) | 87.8 dB at ff_hot (89.8 dB on the schematic) | int1_noise, extracted int1 |
+| DR implied by INT1's noise and Cs1's kT/C at 125 C (an estimate) | 87.9 dB at ff_hot (88.96 dB on the schematic) | int1_noise, extracted int1 |
 | comparator decision for 1 mV | 2.87 ns (ss_cold) | comp_t, schematic |
 | comparator offset, 10 mismatch samples at tt | 8.4 mV sigma (the loop shapes it like quantization error) | comp_t, schematic |
 | clock non-overlap | 7.2 ns (ff_cold) to 16.0 ns (ss_cold) | clkgen_t, schematic |
 | bootstrapped switch on-resistance, 0.3 V to VDD-0.3 V | 0.84 kOhm (ss_cold, schematic); 1.187 kOhm (ss_hot, extracted) | sw_ron, bootsw_ron |
 | area: ota1 (one half of INT1's OTA) | 1,684.8 um^2 (36.8 x 45.8 um) | drawn outline |
-| area: INT1 (both ota1 halves, switches, capacitor array) | 46,356 um^2 (123.0 x 376.9 um) | drawn outline |
+| area: INT1 (both ota1 halves, switches, capacitor array) | 47,750 um^2 (123.0 x 388.2 um) | drawn outline |
 
 Not yet measured: dynamic range and SNDR (they need the model). Not drawn: bias, clkgen, INT2,
 the adder, the comparator.

@@ -261,9 +261,27 @@ name the bench and corner that gave them, and say schematic or extracted.
 - **Edge stress stays a few mV over 1.98 V at ff_hot** (sw_ron and bootdrv_t): clock feedthrough
   on the rising edge (n 2.6 mV above VDD through Mpn, bb 2.0 mV below vss through Mcb). Open: see
   the pending list.
-- **y1's common mode misses at ss_cold (64 mV, conv, extracted int1).** INT1 has the same weak
-  common-mode ratio (2 Cm against Ci1 = 1/8) that R14 found in INT2; found after int1 was drawn.
-  Open: see the pending list.
+- **y1's common mode missed at ss_cold (74.3 mV) and ff_cold (98.0 mV)** (conv, extracted int1,
+  CI run; 58.6 mV at ff_cold and 31.7 mV at ss_cold on the schematic, in a 61-cycle copy of conv
+  read over cycles 41 to 60, y1 below vcm). The weak ratio (2 Cm against Ci1 = 1/8) only sets how
+  fast the error settles; its level is Q/(2 Cm), and Q was large. Cause, read from x, y1, the cm
+  nodes, out and a through each phase (ff_cold, schematic): y1 floats on Ci1 through phase 1
+  (INT1's output switch opens with p2; x sits on vcm), and two bootstrapped switches open on it
+  then: INT2's y1 sampling switch when p2d falls and the adder's Ca1 switch when p2h falls, after
+  the decision. Both had y1 on their in side, the side that the bootstrap capacitor's bottom
+  plate follows; as a bootsw turns off, Mcb pulls that plate down while Mib, its gate still
+  boosted, joins it to in, and Msw joins in to out until its gate falls within a threshold of y1,
+  so charge is drawn from in. Ci1's common-mode voltage (x - y1) stepped up by 4.1 mV at p2d's
+  fall, 0.7 mV round p1's rise (the comparator's kickback through Ca1) and 2.5 mV at p2h's fall:
+  about 44 fC a cycle, and 44 fC / 0.75 pF = 59 mV, the error seen. Fix: the two switches' in
+  sides moved to a2 and l1 (Cs2's top plate already floats when p2d falls, and l1 is reset by
+  p1a after the decision; the charge drawn there is lost), and Cm doubled to 0.75 pF, the Cc unit
+  (int1sw redrawn 11.3 um taller). Attempts (ff_cold, schematic, the 61-cycle copy): both
+  switches turned 27.8 mV (only INT2's, 38.4 mV); INT2's turned and Cm 0.75 pF 19.3 mV; both
+  turned and Cm 0.75 pF, in conv with int1 extracted: 14.7 mV at ss_cold and 25.3 mV at ff_cold.
+  int1_noise with int1 extracted did not lose by it (87.9 dB at ff_hot, 88.8 dB at ss_hot, from
+  87.8 and 88.6): the larger Cm raises the x node's gain (gx 2.54 to 3.04) but lowers the noise at
+  x (137 to 113 uV); on the schematic it cost 0.85 dB (89.8 to 88.96 dB at ff_hot, now just under the review's 89 dB).
 
 ## Layout (ota1, bootsw, int1sw, int1)
 
