@@ -81,7 +81,7 @@ kind. Figures of the conversion runs come from the CI run named in the README.
    * - R14
      - INT2's common mode was held weakly
      - conv y1_cm, y2_cm rows (common mode 2 ns before each integrating phase ends)
-     - y2 met at every corner, 25.6 mV worst (ff_cold); y1 missed at ss_cold (74.3 mV) and ff_cold (98.0 mV): INT1 has the same weak ratio, found after it was drawn; pending
+     - y2 met at every corner, 25.6 mV worst (ff_cold); y1 missed at ss_cold (74.3 mV) and ff_cold (98.0 mV) in the CI run, met after the fix (switches that open on the floating y1 take their bootstrap side off it, Cm doubled): 25.3 mV worst (ff_cold), tt 9.2, ss_cold 14.7, ss_hot 6.0 mV (conv, extracted int1); ff_hot not rerun; pending until it is
    * - R15
      - the bootstrapped switch overstressed a device
      - sw_ron and bootdrv_t at ss_cold and ff_hot: every device's largest Vds, Vgs and Vgd

@@ -69,7 +69,7 @@ The project's own rows and figures shown but not locked:
 | row | limit | worst figure | at | bench, view |
 |---|---|---|---|---|
 | loop_missed_decisions: pc pulses that do not regenerate | 0 | 0 | every corner | conv, conv_tt, loop |
-| y1_cm, y2_cm: integrators' common mode against vcm | 50 mV | y1 98.0 mV (missed at ss_cold 74.3 and ff_cold 98.0, pending); y2 25.6 mV | | conv, loop |
+| y1_cm, y2_cm: integrators' common mode against vcm | 50 mV | y1 25.3 mV at ff_cold after the fix (tt 9.2, ss_cold 14.7, ss_hot 6.0; ff_hot not rerun, pending; 98.0 mV before); y2 25.6 mV (CI run; 18.1 mV worst in the runs after the fix) | ff_cold | conv, extracted int1 |
 | comp_missed, comp_decisions: comparator on the adder network, +/-1 mV | 0 | 0 missed, 0 wrong | every corner | comp_t, schematic |
 | comp_missed_mismatch, comp_offset_sigma: 10 samples at tt | 0; shown | 0 missed; offset sigma 8.4 mV | tt | comp_t, schematic |
 | offset_mean, offset_sigma (shown): input-referred offset after auto-zero, 10 samples | none | -0.49 mV mean, 1.45 mV sigma | tt | offset_t, loop |

@@ -282,6 +282,9 @@ name the bench and corner that gave them, and say schematic or extracted.
   int1_noise with int1 extracted did not lose by it (87.9 dB at ff_hot, 88.8 dB at ss_hot, from
   87.8 and 88.6): the larger Cm raises the x node's gain (gx 2.54 to 3.04) but lowers the noise at
   x (137 to 113 uV); on the schematic it cost 0.85 dB (89.8 to 88.96 dB at ff_hot, now just under the review's 89 dB).
+  After the fix, conv with int1 extracted: y1 9.2 mV at tt and 6.0 mV at ss_hot, conversion, headroom, missed
+  decisions and y2 (18.1 mV worst) held at tt, ss_cold, ss_hot and ff_cold; ff_hot not rerun. The ss_hot run decided one
+  cycle of 200 against the sign of s (cycle 84, +25.9 mV decided low), not yet studied (pending, solver_decisions).
 
 ## Layout (ota1, bootsw, int1sw, int1)
 
