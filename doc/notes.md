@@ -285,6 +285,10 @@ name the bench and corner that gave them, and say schematic or extracted.
   After the fix, conv with int1 extracted: y1 9.2 mV at tt and 6.0 mV at ss_hot, conversion, headroom, missed
   decisions and y2 (18.1 mV worst) held at tt, ss_cold, ss_hot and ff_cold; ff_hot not rerun. The ss_hot run decided one
   cycle of 200 against the sign of s (cycle 84, +25.9 mV decided low), not yet studied (pending, solver_decisions).
+  Solver check of the fix (ff_cold, schematic, a 41-cycle copy of conv read over cycles 31 to 40): y1 13.1 mV
+  (mean -10.7 mV) at the benches' settings, 8.4 mV (mean -8.3 mV) with reltol 1e-4, steps of at most 2 ns and
+  the time-step guide at 0.25 ns: a few mV of the figure are the solver's, far inside the 50 mV limit; y2's
+  mean moved from +5.3 to -9.9 mV between the two (max 9.2 and 10.0 mV).
 
 ## Layout (ota1, bootsw, int1sw, int1)
 
