@@ -196,6 +196,15 @@ name the bench and corner that gave them, and say schematic or extracted.
   runs on a loaded machine. The check has not been rerun at the 0.5 ns guide with the drawn cells;
   the CI run's own records (tools/decisions.py on each conv run) stand in: 0 of 200 against the
   sign of s at tt, ss_cold, ss_hot and ff_hot.
+- **The solver check timed out again with the drawn cells.** make solver-check at ba7deca (the 0.5 ns
+  guide, int1 and bootsw extracted): the run at the benches' settings took 2247 s and decided the
+  same 4 of 300 cycles against s as the CI run, cycle for cycle; the fine run (reltol 1e-4, 2 ns
+  steps, the guide at 0.25 ns) had not finished after 90 minutes (5408 s, patience 3), so the
+  comparison did not run. Not fixed: a rerun with patience 5 was started; the item stays pending.
+- **y1 and y2 swing wider than the ideal loop at ff_hot.** conv at commit 0351bee: y1 0.49 V and
+  y2 0.23 V differential at ff_hot against the ideal loop's 0.30 and 0.08 V at +0.3 FS; 0.29 to
+  0.32 V and 0.073 to 0.090 V at the four other corners. Headroom holds (0.665 V at ff_hot). In
+  the CI run of 856656e the wide corners were ss_cold and ss_hot instead. Cause not studied yet.
 - **The first solver-check run timed out.** The fine run (reltol 1e-4, 2 ns steps, the guide at
   0.5 ns) of the 351-cycle conv_tt took over signoff's 30-minute limit. Fix: its configuration in
   the make target sets patience = 3.
