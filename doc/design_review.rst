@@ -6,7 +6,7 @@ and the three cases of a second reading of the plan, each with the run that cove
 result. The findings and their fixes stand in the project's design review; the cases are written
 out below the table. "Extracted" means the drawn cells (ota1, bootsw, int1sw, int1) simulated
 from their extracted netlists, every other block from its schematic; the loop runs are of that
-kind. Figures of the conversion runs come from the runs named in the README (conv at commit 0351bee, conv_tt from the CI run of 856656e).
+kind. Figures of the conversion runs come from the CI run named in the README (efcc422).
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ kind. Figures of the conversion runs come from the runs named in the README (con
    * - R4
      - swing is every instant, kicks included
      - conv headroom_v, every time step of cycles 51 to 250; the model's histograms: not built
-     - met: headroom 0.535 V worst (ss_cold) over every instant of cycles 51 to 250, 0.646 V at tt (conv, loop, commit 0351bee); the model histograms: not built
+     - met: headroom 0.535 V worst (ss_cold) over every instant of cycles 51 to 250, 0.646 V at tt (conv, loop, CI run of efcc422); the model histograms: not built
    * - R5
      - the ideal-loop noise test needs the real quantizer gain
      - the model's ideal-loop test
@@ -55,7 +55,7 @@ kind. Figures of the conversion runs come from the runs named in the README (con
    * - R9
      - c2 = 1/5 for the swing
      - conv y2_swing_v
-     - met: y2's differential swing 0.073 to 0.229 V, headroom met at every corner (conv, loop, commit 0351bee); the ideal loop keeps y2 within 0.08 V at +0.3 FS: 0.073 to 0.090 V at tt, ss_cold, ss_hot and ff_cold, 0.229 V at ff_hot (y1 0.49 V there), not yet explained (in the CI run of 856656e the wide corners were ss_cold and ss_hot, 0.16 and 0.19 V)
+     - met: y2's differential swing 0.073 to 0.229 V, headroom met at every corner (conv, loop, CI run of efcc422); the ideal loop keeps y2 within 0.08 V at +0.3 FS: 0.073 to 0.090 V at tt, ss_cold, ss_hot and ff_cold, 0.229 V at ff_hot (y1 0.49 V there), not yet explained (in the CI run of 856656e the wide corners were ss_cold and ss_hot, 0.16 and 0.19 V)
    * - R10
      - mid-rail switches need bootstrapped gates
      - sw_ron, bootsw_ron, bootdrv_t
@@ -65,7 +65,7 @@ kind. Figures of the conversion runs come from the runs named in the README (con
    * - R11
      - CI time
      - the loop's speed and the CI time, in the README
-     - missed: about 0.15 cycles a second at tt (CI run, eight runs side by side); CI 42 minutes against 30, conv at ff_cold 41 minutes against 20; pending
+     - missed: about 0.13 cycles a second at tt (CI run of efcc422, runs side by side); CI 48 minutes against 30, conv at ff_cold 47 minutes against 20; pending
    * - R12
      - the adder's nodes floated while the comparator decided
      - addnet with p2h (clkgen_t's p2h rows); comp_t on the adder network with the loop's phases
@@ -78,11 +78,11 @@ kind. Figures of the conversion runs come from the runs named in the README (con
      - the loop's figures depended on the solver
      - the time-step guide (tools/decision_steps.py); make solver-check; tools/decisions.py on
        each conversion run's record
-     - the benches run with breakpoints every 0.5 ns at the decision and the resets: 0 of 200 decisions against the sign of s outside +/-2 mV in conv at four corners and 1 of 200 at tt (s = -3.8 mV; commit 0351bee), 4 of 300 in conv_tt at tt, all within 5 mV (CI run of 856656e; pending); the fine-settings comparison, recorded at the 1 ns guide on the schematic, gave 0 of 300 in both runs; with the drawn cells its fine run did not finish in 90 minutes
+     - the benches run with breakpoints every 0.5 ns at the decision and the resets: 0 of 200 decisions against the sign of s outside +/-2 mV in conv at four corners and 1 of 200 at tt (s = -3.8 mV), 4 of 300 in conv_tt at tt, all within 5 mV (CI run of efcc422; pending); the fine-settings comparison gave 0 of 300 in both runs on the schematic at the 1 ns guide, and with the drawn cells 0 of 300 at fine settings against 4 of 300 at the benches' (ba7deca): the four are the solver's
    * - R14
      - INT2's common mode was held weakly
      - conv y1_cm, y2_cm rows (common mode 2 ns before each integrating phase ends)
-     - y2 met at every corner, 25.6 mV worst (ff_cold); y1 missed at ss_cold (74.3 mV) and ff_cold (98.0 mV) in the CI run, met after the fix (switches that open on the floating y1 take their bootstrap side off it, Cm doubled) at every corner: 34.8 mV worst (ff_cold), tt 16.1, ss_cold 32.2, ss_hot 7.7, ff_hot 3.7 mV (conv, loop, commit 0351bee, with the 140 fF bootsw; 25.3 mV at ff_cold before that capacitor grew)
+     - y2 met at every corner, 25.6 mV worst (ff_cold); y1 missed at ss_cold (74.3 mV) and ff_cold (98.0 mV) in the CI run, met after the fix (switches that open on the floating y1 take their bootstrap side off it, Cm doubled) at every corner: 34.8 mV worst (ff_cold), tt 16.1, ss_cold 32.2, ss_hot 7.7, ff_hot 3.7 mV (conv, loop, CI run of efcc422, with the 140 fF bootsw; 25.3 mV at ff_cold before that capacitor grew)
    * - R15
      - the bootstrapped switch overstressed a device
      - sw_ron and bootdrv_t at ss_cold and ff_hot: every device's largest Vds, Vgs and Vgd

@@ -34,18 +34,18 @@ extracted netlists (Magic, capacitance only) wherever a bench places them; every
 schematic. "View" says which: *extracted* where the figure's block is drawn, *loop* for the whole
 modulator (drawn cells extracted, the rest schematic), *schematic* where the block is not drawn.
 "Worst" is the worst of the corners run: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and
-125 C), ff_cold and ff_hot (1.98 V). The conv figures come from the conv runs of commit 0351bee (one corner each, `signoff sim`, five side by side with other runs on 8 cores), whose circuits this tree keeps; conv_tt's, the speed figures and the rows of the other benches marked CI run come from the CI run of commit 856656e (`.ci/run` on a clean clone, 8 cores, ending SIGNOFF OPEN), before bootsw's capacitor grew and before y1's common-mode fix; the cells' own rows from their configurations' runs after those changes.
+125 C), ff_cold and ff_hot (1.98 V). The figures of the conversion runs come from the CI run of commit efcc422 (`.ci/run` on a clean clone, 8 cores, ending SIGNOFF OPEN for metermodulator and SIGNOFF PASS for bootsw, int1, int1sw and ota1), whose circuits, benches and configurations this tree keeps; its conv figures repeat, digit for digit, the single-corner runs of commit 0351bee (the same circuits); the other rows from the same run or from the cells' own configurations' runs on the same cells.
 
 | row (specification) | limit | worst figure | at | bench, view | status |
 |---|---|---|---|---|---|
-| conversion_tt: \|mean + 0.5\|, 300 cycles | at most 0.02 FS | 0.0032 FS | tt | conv_tt, loop (CI run of 856656e) | met |
+| conversion_tt: \|mean + 0.5\|, 300 cycles | at most 0.02 FS | 0.0137 FS (0.0032 FS in the CI run of 856656e, before bootsw's capacitor grew and y1's fix) | tt | conv_tt, loop | met |
 | conversion: \|mean - 0.3\|, 200 cycles | at most 0.03 FS | 0.0100 FS | ff_cold | conv, loop | met at every corner (0.0004 to 0.0100 FS) |
 | integrator_swing: least headroom of y1, y2 | at least 0.3 V | 0.535 V | ss_cold | conv, loop | met at every corner (0.535 to 0.735 V) |
 | ota1_gain: 0.3 V to VDD-0.3 V, 20 mismatch samples | at least 60 dB | 105.26 dB | tt | ota1_dc, extracted | met |
 | ota1_gain_wide (stretch): 0.2 V to VDD-0.2 V | at least 60 dB | 44.5 dB | ff_hot | ota1_dc, extracted | missed (stretch) |
 | ota1_stability: INT1 loop, differential and common mode | at least 50 deg | 79.9 deg | ff_cold | int1_loop, extracted int1 | met |
 | ota2_stability: INT2 loop | at least 50 deg | 82.4 deg | ff_cold | int2_loop, schematic | met |
-| power at 1.8 V, 27 C | at most 120 uW | 72.0 uW | tt | conv_tt, loop (CI run of 856656e) | met |
+| power at 1.8 V, 27 C | at most 120 uW | 72.9 uW | tt | conv_tt, loop | met |
 | dynamic_range, sndr, agreement, dynamic_range_90 | 86 dB, 78 dB, 0.02 FS, 90 dB | none | | model, agree | not built (pending) |
 
 The drawn cells' own configurations (kind analog: KLayout and Magic DRC, netgen LVS, rows on the
@@ -68,8 +68,8 @@ The project's own rows and figures shown but not locked:
 
 | row | limit | worst figure | at | bench, view |
 |---|---|---|---|---|
-| loop_missed_decisions: pc pulses that do not regenerate | 0 | 0 | every corner | conv, loop; conv_tt (CI run of 856656e) |
-| y1_cm, y2_cm: integrators' common mode against vcm | 50 mV | y1 34.8 mV (tt 16.1, ss_cold 32.2, ss_hot 7.7, ff_hot 3.7; 98.0 mV at ff_cold in the CI run of 856656e, before the fix); y2 20.6 mV | ff_cold | conv, loop |
+| loop_missed_decisions: pc pulses that do not regenerate | 0 | 0 | every corner | conv, conv_tt, loop |
+| y1_cm, y2_cm: integrators' common mode against vcm | 50 mV | y1 34.8 mV (tt 16.1, ss_cold 32.2, ss_hot 7.7, ff_hot 3.7; 98.0 mV at ff_cold in the CI run of 856656e, before the fix); y2 20.6 mV | ff_cold | conv, loop (CI run) |
 | comp_missed, comp_decisions: comparator on the adder network, +/-1 mV | 0 | 0 missed, 0 wrong | every corner | comp_t, schematic |
 | comp_missed_mismatch, comp_offset_sigma: 10 samples at tt | 0; shown | 0 missed; offset sigma 8.4 mV | tt | comp_t, schematic |
 | offset_mean, offset_sigma (shown): input-referred offset after auto-zero, 10 samples | none | -0.49 mV mean, 1.45 mV sigma | tt | offset_t, loop |
@@ -84,14 +84,14 @@ The project's own rows and figures shown but not locked:
 | clk_pc_before_p2h, clk_p2h_before_p1a: the adder's plates held through the decision | 0.5 ns, 2 ns | 1.41 ns, 5.38 ns | ff_cold | clkgen_t, schematic |
 | comp_delay: 1 mV decision | at most 20 ns | 2.87 ns | ss_cold | comp_t, schematic |
 | boost_n_margin, boost_p_margin (shown) | 60 deg | 89.7 deg | ff_hot | ota1_boost, extracted |
-| int1_settling (shown): step left at 460 ns | 100 ppm | 27.3 ppm | ff_hot | int1_step, loop |
+| int1_settling (shown, a stretch row): step left at 460 ns | 100 ppm | 122 ppm (missed; 27.3 ppm in the CI run of 856656e, before bootsw's capacitor grew) | ff_hot | int1_step, loop |
 | ota2_gain (shown): vcm +/- 0.4 V | none | 76.3 dB | ss_cold | ota2_dc, schematic |
 
-Simulation speed and CI time (design review, finding R11). The transistor loop (the drawn cells extracted) runs at about 0.15 cycles a second at tt with eight runs side by side (conv: 251 cycles in 1652 s), against the architecture's target of 5. By corner a 251-cycle conv run took 1665 s (ff_hot) to 2453 s (ff_cold) in the CI run, and conv_tt 2233 s; the time-step guide at the decisions (design review, finding R13) costs about 1.3 to 2 times at tt and the hot corners and little at ff_cold, where every switching event already costs about twice the Newton iterations (design notes, Speed). The whole CI (`.ci/run` on a clean clone, 8 cores) took 2536 s, 42 minutes, over the 30-minute aim, and conv at ff_cold ran 41 minutes against the 20-minute aim for any bench: both are on the pending list (speed_conv_ff_cold). Its last lines: SIGNOFF OPEN for metermodulator and bootsw, SIGNOFF PASS for int1, int1sw and ota1.
+Simulation speed and CI time (design review, finding R11). The transistor loop (the drawn cells extracted) runs at about 0.13 cycles a second at tt with the CI's runs side by side (conv: 251 cycles in 1951 s), against the architecture's target of 5. By corner a 251-cycle conv run took 1902 s (ff_hot) to 2818 s (ff_cold) in the CI run of efcc422, and conv_tt 2751 s; a conv_tt run of make solver-check at fine settings shared the machine through it. The time-step guide at the decisions (design review, finding R13) costs about 1.3 to 2 times at tt and the hot corners and little at ff_cold, where every switching event already costs about twice the Newton iterations (design notes, Speed). The whole CI (`.ci/run` on a clean clone, 8 cores) took 2905 s, 48 minutes, over the 30-minute aim, and conv at ff_cold ran 47 minutes against the 20-minute aim for any bench: both are on the pending list (speed_conv_ff_cold).
 
 The solver check (design review, finding R13; `make solver-check`) compares the decisions of
 conv_tt at the benches' settings with a run at reltol 1e-4, steps of at most 2 ns and the
-time-step guide twice as dense. Recorded in the design notes: on the schematic with the 1 ns guide, both runs decided all 300 decisions by the sign of their own s outside +/-2 mV (1339 s and 2375 s). With the drawn cells and the 0.5 ns guide the fine run did not finish within 90 minutes, so the comparison has not told (pending: solver_decisions). Each run's own record: conv at commit 0351bee decided 0 of 200 against the sign of s outside +/-2 mV at ss_cold, ss_hot, ff_cold and ff_hot and 1 of 200 at tt (s = -3.8 mV); conv_tt 4 of 300, each with |s| under 5 mV (CI run of 856656e).
+time-step guide twice as dense. On the schematic with the 1 ns guide both runs decided all 300 decisions by the sign of their own s outside +/-2 mV. With the drawn cells (commit ba7deca) the benches' settings decided 4 of 300 against s, all with |s| under 5 mV, and the fine settings 0 of 300 (2247 s against 6474 s, the fine run with patience 5): those four are the solver's, not the circuit's (pending: solver_decisions). In the CI run of efcc422 conv decided 0 of 200 against s at ss_cold, ss_hot, ff_cold and ff_hot and 1 of 200 at tt (s = -3.8 mV), conv_tt 4 of 300 (|s| 2.7 to 3.8 mV).
 
 ## Commands
 

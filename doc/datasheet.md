@@ -34,11 +34,11 @@ row. Nothing here comes from a model: the Python model is not built yet.
 
 | figure | value | bench, corner, view |
 |---|---|---|
-| bitstream mean error, -0.5 FS DC, 300 cycles | 0.0032 FS | conv_tt, tt, loop (CI run of 856656e) |
-| bitstream mean error, +0.3 FS DC, 200 cycles | 0.0100 FS at most, at ff_cold (five corners) | conv, loop (commit 0351bee) |
-| least headroom of y1, y2 (+0.3 FS) | 0.535 V at ss_cold (limit 0.3 V) | conv, loop (commit 0351bee) |
-| integrators' differential swing (+0.3 FS; ideal loop 0.30 V and 0.08 V) | y1 0.29 to 0.49 V, y2 0.073 to 0.23 V (largest at ff_hot; 0.30 to 0.32 V and 0.073 to 0.090 V at the other corners) | conv, loop (commit 0351bee) |
-| power, converting -0.5 FS | 72.0 uW | conv_tt, tt, loop (CI run of 856656e) |
+| bitstream mean error, -0.5 FS DC, 300 cycles | 0.0137 FS | conv_tt, tt, loop (CI run of efcc422) |
+| bitstream mean error, +0.3 FS DC, 200 cycles | 0.0100 FS at most, at ff_cold (five corners) | conv, loop (CI run of efcc422) |
+| least headroom of y1, y2 (+0.3 FS) | 0.535 V at ss_cold (limit 0.3 V) | conv, loop (CI run of efcc422) |
+| integrators' differential swing (+0.3 FS; ideal loop 0.30 V and 0.08 V) | y1 0.29 to 0.49 V, y2 0.073 to 0.23 V (largest at ff_hot; 0.30 to 0.32 V and 0.073 to 0.090 V at the other corners) | conv, loop (CI run of efcc422) |
+| power, converting -0.5 FS | 72.9 uW | conv_tt, tt, loop (CI run of efcc422) |
 | input-referred offset after auto-zero, 10 mismatch samples | -0.49 mV mean, 1.45 mV sigma | offset_t, tt, loop |
 | first-integrator OTA DC gain, 0.3 V to VDD-0.3 V | 94.8 dB worst (ff_hot); 105.3 dB least of 20 mismatch samples at tt | ota1_dc, extracted |
 | INT1 loop phase margin, integrating phase | 79.9 deg worst (ff_cold, common mode) | int1_loop, extracted int1 |

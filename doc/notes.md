@@ -200,7 +200,14 @@ name the bench and corner that gave them, and say schematic or extracted.
   guide, int1 and bootsw extracted): the run at the benches' settings took 2247 s and decided the
   same 4 of 300 cycles against s as the CI run, cycle for cycle; the fine run (reltol 1e-4, 2 ns
   steps, the guide at 0.25 ns) had not finished after 90 minutes (5408 s, patience 3), so the
-  comparison did not run. Not fixed: a rerun with patience 5 was started; the item stays pending.
+  comparison did not run. Rerun with patience 5: the fine run took 6474 s and decided 0 of 300
+  against s, where the benches' settings decided 4 of 300 (|s| 2.3 to 4.9 mV): those four are the
+  solver's at the benches' settings. The benches keep their settings (the fine ones cost 2.9 times
+  the run time, beyond the conversion benches' 60-minute time-out); the item stays pending.
+- **After bootsw's capacitor grew (140 fF) two figures moved** (CI run of efcc422 against that of
+  856656e): conv_tt's mean error 0.0032 to 0.0137 FS (limit 0.02 FS) and int1_step's residue at
+  460 ns at ff_hot 27.3 to 122 ppm (stretch aim 100 ppm, missed). Not studied yet; a bootsw draws
+  more charge from its in side as it turns off with the larger capacitor, which is where to look.
 - **y1 and y2 swing wider than the ideal loop at ff_hot.** conv at commit 0351bee: y1 0.49 V and
   y2 0.23 V differential at ff_hot against the ideal loop's 0.30 and 0.08 V at +0.3 FS; 0.29 to
   0.32 V and 0.073 to 0.090 V at the four other corners. Headroom holds (0.665 V at ff_hot). In
