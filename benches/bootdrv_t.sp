@@ -64,8 +64,8 @@ while k lt 13
   let st = st * ((time lt (tf - 1e-9)) + (time gt (tf + 50e-9)))
   let k = k + 1
 end
-let stv = unitvec(60)
-let pkv = unitvec(60)
+let stv = unitvec(56)
+let pkv = unitvec(56)
 * ---- driver xd4 (sw: its first pass device)
 let a = abs(v(o4a)-v(sin))
 let stress_d4_sw_vds_st_v = vecmax(a*st)
@@ -211,20 +211,13 @@ print stress_d4_gx_vds_st_v stress_d4_gx_vds_pk_v stress_d4_gx_vgs_st_v stress_d
 print stress_d4_ck_vds_st_v stress_d4_ck_vds_pk_v stress_d4_ck_vgs_st_v stress_d4_ck_vgs_pk_v stress_d4_ck_vgd_st_v stress_d4_ck_vgd_pk_v
 print stress_d4_nt_vds_st_v stress_d4_nt_vds_pk_v stress_d4_nt_vgs_st_v stress_d4_nt_vgs_pk_v stress_d4_nt_vgd_st_v stress_d4_nt_vgd_pk_v
 print stress_d4_pn_vds_st_v stress_d4_pn_vds_pk_v stress_d4_pn_vgs_st_v stress_d4_pn_vgs_pk_v stress_d4_pn_vgd_st_v stress_d4_pn_vgd_pk_v
+* the dummy Mdn: source and drain both on n (Vds 0, Vgd = Vgs), gate ckb
 let a = abs(v(ckb3)-v(xd4.n))
-let stress_d4_dn_vds_st_v = 0
-let stress_d4_dn_vds_pk_v = 0
 let stress_d4_dn_vgs_st_v = vecmax(a*st)
 let stress_d4_dn_vgs_pk_v = vecmax(a*lv)
-let stress_d4_dn_vgd_st_v = stress_d4_dn_vgs_st_v
-let stress_d4_dn_vgd_pk_v = stress_d4_dn_vgs_pk_v
-let stv[54] = 0
-let pkv[54] = 0
-let stv[55] = stress_d4_dn_vgs_st_v
-let pkv[55] = stress_d4_dn_vgs_pk_v
-let stv[56] = stress_d4_dn_vgd_st_v
-let pkv[56] = stress_d4_dn_vgd_pk_v
-print stress_d4_dn_vds_st_v stress_d4_dn_vds_pk_v stress_d4_dn_vgs_st_v stress_d4_dn_vgs_pk_v stress_d4_dn_vgd_st_v stress_d4_dn_vgd_pk_v
+let stv[54] = stress_d4_dn_vgs_st_v
+let pkv[54] = stress_d4_dn_vgs_pk_v
+print stress_d4_dn_vgs_st_v stress_d4_dn_vgs_pk_v
 * ---- driver xd2 (sw: its first pass device)
 let a = abs(v(o2a)-v(sin))
 let stress_d2_sw_vds_st_v = vecmax(a*st)
@@ -370,20 +363,13 @@ print stress_d2_gx_vds_st_v stress_d2_gx_vds_pk_v stress_d2_gx_vgs_st_v stress_d
 print stress_d2_ck_vds_st_v stress_d2_ck_vds_pk_v stress_d2_ck_vgs_st_v stress_d2_ck_vgs_pk_v stress_d2_ck_vgd_st_v stress_d2_ck_vgd_pk_v
 print stress_d2_nt_vds_st_v stress_d2_nt_vds_pk_v stress_d2_nt_vgs_st_v stress_d2_nt_vgs_pk_v stress_d2_nt_vgd_st_v stress_d2_nt_vgd_pk_v
 print stress_d2_pn_vds_st_v stress_d2_pn_vds_pk_v stress_d2_pn_vgs_st_v stress_d2_pn_vgs_pk_v stress_d2_pn_vgd_st_v stress_d2_pn_vgd_pk_v
+* the dummy Mdn: source and drain both on n (Vds 0, Vgd = Vgs), gate ckb
 let a = abs(v(ckb3)-v(xd2.n))
-let stress_d2_dn_vds_st_v = 0
-let stress_d2_dn_vds_pk_v = 0
 let stress_d2_dn_vgs_st_v = vecmax(a*st)
 let stress_d2_dn_vgs_pk_v = vecmax(a*lv)
-let stress_d2_dn_vgd_st_v = stress_d2_dn_vgs_st_v
-let stress_d2_dn_vgd_pk_v = stress_d2_dn_vgs_pk_v
-let stv[57] = 0
-let pkv[57] = 0
-let stv[58] = stress_d2_dn_vgs_st_v
-let pkv[58] = stress_d2_dn_vgs_pk_v
-let stv[59] = stress_d2_dn_vgd_st_v
-let pkv[59] = stress_d2_dn_vgd_pk_v
-print stress_d2_dn_vds_st_v stress_d2_dn_vds_pk_v stress_d2_dn_vgs_st_v stress_d2_dn_vgs_pk_v stress_d2_dn_vgd_st_v stress_d2_dn_vgd_pk_v
+let stv[55] = stress_d2_dn_vgs_st_v
+let pkv[55] = stress_d2_dn_vgs_pk_v
+print stress_d2_dn_vgs_st_v stress_d2_dn_vgs_pk_v
 let bootdrv_stress_steady_vdd = vecmax(stv)/v(vdd)[0]
 let bootdrv_stress_peak_v = vecmax(pkv)
 print bootdrv_stress_steady_vdd bootdrv_stress_peak_v

@@ -15,7 +15,8 @@ sw_ron: on-resistance of each switch kind over its signal range, one bootsw's ch
 *   so that out follows in and every turn-on and turn-off happens at a settled level). Its ck
 *   and ckb come from kit inverters, ckb one inverter later than ck as in clkgen, each final
 *   inverter loaded with 150 fF (clkgen's assumed phase-line load): edges of about 0.5 to 2 ns.
-*   For each of the ten devices: the largest |Vds|, |Vgs| and |Vgd| in steady state (every
+*   For each of the ten devices: the largest |Vds|, |Vgs| and |Vgd| (the dummy Mdn: |Vgs| only,
+*   its source and drain being one node) in steady state (every
 *   instant after the first 150 ns except from 1 ns before to 50 ns after each clock edge of the
 *   bench source), names stress_DEV_vXX_st_v, and at any instant, edges included,
 *   stress_DEV_vXX_pk_v. boot_stress_steady_vdd is the largest steady one as a share of VDD,
@@ -150,8 +151,8 @@ while k lt 13
   let st = st * ((time lt (tf - 1e-9)) + (time gt (tf + 50e-9)))
   let k = k + 1
 end
-let stv = unitvec(30)
-let pkv = unitvec(30)
+let stv = unitvec(28)
+let pkv = unitvec(28)
 * Msw: drain v(sout), gate v(xst.g), source v(sin)
 let a = abs(v(sout)-v(sin))
 let stress_sw_vds_st_v = vecmax(a*st)
@@ -305,22 +306,13 @@ let stress_pn_vgd_pk_v = vecmax(a*lv)
 let stv[26] = stress_pn_vgd_st_v
 let pkv[26] = stress_pn_vgd_pk_v
 print stress_pn_vds_st_v stress_pn_vds_pk_v stress_pn_vgs_st_v stress_pn_vgs_pk_v stress_pn_vgd_st_v stress_pn_vgd_pk_v
-* Mdn (dummy): drain and source v(xst.n), gate v(ckb3)
-let a = abs(v(xst.n)-v(xst.n))
-let stress_dn_vds_st_v = vecmax(a*st)
-let stress_dn_vds_pk_v = vecmax(a*lv)
-let stv[27] = stress_dn_vds_st_v
-let pkv[27] = stress_dn_vds_pk_v
+* Mdn (dummy): source and drain both v(xst.n), so its Vds is 0 and its Vgd is its Vgs; gate v(ckb3)
 let a = abs(v(ckb3)-v(xst.n))
 let stress_dn_vgs_st_v = vecmax(a*st)
 let stress_dn_vgs_pk_v = vecmax(a*lv)
-let stv[28] = stress_dn_vgs_st_v
-let pkv[28] = stress_dn_vgs_pk_v
-let stress_dn_vgd_st_v = stress_dn_vgs_st_v
-let stress_dn_vgd_pk_v = stress_dn_vgs_pk_v
-let stv[29] = stress_dn_vgd_st_v
-let pkv[29] = stress_dn_vgd_pk_v
-print stress_dn_vds_st_v stress_dn_vds_pk_v stress_dn_vgs_st_v stress_dn_vgs_pk_v stress_dn_vgd_st_v stress_dn_vgd_pk_v
+let stv[27] = stress_dn_vgs_st_v
+let pkv[27] = stress_dn_vgs_pk_v
+print stress_dn_vgs_st_v stress_dn_vgs_pk_v
 let boot_stress_steady_vdd = vecmax(stv)/v(vdd)[0]
 let boot_stress_peak_v = vecmax(pkv)
 print boot_stress_steady_vdd boot_stress_peak_v

@@ -52,7 +52,8 @@ XCcpp gpp xp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
 * from y1 while it floats in phase 1, by the switches that open on it then (INT2's sampling
 * switch at p2d's fall, the adder's Ca1 switch at p2h's fall). With 0.375 pF and those switches'
 * bootstrap side on y1, 98 mV at ff_cold (conv, extracted int1); with 0.75 pF and that side
-* moved off y1, 25.3 mV at ff_cold and 14.7 mV at ss_cold. A larger Cm costs noise: 2 Cm adds to
+* moved off y1, 34.8 mV at ff_cold and 32.2 mV at ss_cold (conv, loop, with bootsw's 140 fF
+* capacitor; 25.3 and 14.7 mV with its earlier 71 fF). A larger Cm costs noise: 2 Cm adds to
 * the summing node's gain (int1_noise at ff_hot, 0.375 to 0.75 pF: 0.85 dB of implied DR lost on
 * the schematic; none with int1 extracted, 87.8 to 87.9 dB, as the noise at x fell as much).
 XCmpp xp cmp sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1
