@@ -7,6 +7,8 @@ metermodulator: conversion of +0.3 full scale, with the integrators' headroom
 * y1_swing_v, y2_swing_v: the largest differential output |yp - yn| of each integrator in the
 *   window where it is valid (y1 at the end of phase 2, y2 at the end of phase 1, 10 ns before the
 *   phase ends); the ideal loop at +0.3 FS keeps y1 within 0.30 V and y2 within 0.08 V.
+* latch_upsets: cycles in which the latched decision bs crosses VDD/2 after it has been taken
+*   (from 200 ns into the cycle to 20 ns before its end; benches/latch_upsets.inc).
 .param x = 0.3
 .include modulator_rig.inc
 * clock: 2 ns edges, 1 MHz
@@ -55,4 +57,5 @@ print bs_mean mean_error headroom_v y1_swing_v y2_swing_v
 .include decisions.inc
 .include cm_check.inc
 .include decision_record.inc
+.include latch_upsets.inc
 .endc

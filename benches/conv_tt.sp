@@ -5,6 +5,7 @@ metermodulator: conversion of -0.5 full scale at the typical corner, with its po
 *   waveform is the mean of the bits, less the difference of its rise and fall times).
 * power_uw: average power drawn over the same window from the supply (which also feeds the bias
 *   source), the two references and vcm; the input sources are not counted.
+* latch_upsets: cycles in which bs crosses VDD/2 after the decision (as in conv).
 * The run also writes decisions.txt, the record of the window's decisions (the solver check,
 * `make solver-check`, compares two such records).
 .param x = -0.5
@@ -29,4 +30,5 @@ let power_uw = p_w*1e6
 print bs_mean mean_error power_uw
 .include decisions.inc
 .include decision_record.inc
+.include latch_upsets.inc
 .endc

@@ -4,7 +4,12 @@ first integrator: settling of one integrating phase, in the running modulator
 * settle_ppm: |y1d at t0 + 460 ns - y1d at t0 + 4.4 us| / |y1d at t0 + 4.4 us - y1d at t0|, in
 *   parts per million, with t0 the rise of p2 in that cycle (through 0.8 V): the share of the phase's step that is
 *   still to come when a normal phase 2 would end (460 ns of it are usable). The finite-gain error
-*   is in both values and cancels; what is left is the incomplete settling (design review R7).
+*   is in both values and cancels; what is left is the incomplete settling (design review R7)
+*   and any drift of the held phase (hold_drift_ppm_us).
+* hold_drift_ppm_us: y1d's drift over the last 2 us of the held phase (t0 + 2.4 us to
+*   t0 + 4.4 us), in parts per million of the step per microsecond, positive in the step's
+*   direction: a drift that a normal phase has no time to show, but which settle_ppm counts over
+*   the 3.94 us from t0 + 460 ns to the end value.
 .param x = 0.3
 .include modulator_rig.inc
 * clock: five 1 MHz cycles with 2 ns edges, then phase 2 of cycle 6 held from 5.5 us to 10 us
@@ -24,6 +29,9 @@ meas tran ya find y1d at=$&ta
 meas tran yb find y1d at=$&tb
 meas tran yz find y1d at=$&tz
 let settle_ppm = 1e6*abs(ya - yb)/abs(yb - yz)
+let tc = t0 + 2.4u
+meas tran yc find y1d at=$&tc
+let hold_drift_ppm_us = 1e6*((yb - yc)/(yb - yz))/2
 let step_mv = 1000*(yb - yz)
-print settle_ppm step_mv
+print settle_ppm step_mv hold_drift_ppm_us
 .endc

@@ -5,23 +5,23 @@
 *             driven, on y1 and vcm, until pc has fallen), common mode about VDD/2
 *   pc        high = evaluate, low = reset (StrongARM outputs to vdd; the SR latch holds)
 *   d, db     the decision: d high when inp > inn at pc's rising edge, held until the next
-*             decision; each drives the DAC gating logic (about 20 fF)
+*             decision; each drives the DAC gating logic (about 20 fF), through a buffer
 *
 * Operation. pc low: Xrx, Xry pull the StrongARM outputs x and y to vdd and Xrp, Xrq its
 * inner nodes p and q, so no state is carried from one decision to the next; with x and y
-* high, xb and yb are low and the SR latch holds d and db. pc rises: Xt turns on, X1
-* and X2 discharge p and q at a rate set by inp and inn, the cross-coupled pair X3 to X6
-* regenerates, and x (the inp side) falls when inp > inn. x low lifts xb, which sets d high
-* through the NOR latch; y low sets db high. Once decided, the StrongARM draws no static
-* current.
+* high, xb and yb are low and the SR latch holds dl and dlb (d and db through buffers). pc
+* rises: Xt turns on, X1 and X2 discharge p and q at a rate set by inp and inn, the
+* cross-coupled pair X3 to X6 regenerates, and x (the inp side) falls when inp > inn. x low
+* lifts xb, which sets dl, and so d, high through the NOR latch; y low sets dlb and db high.
+* Once decided, the StrongARM draws no static current.
 * Kickback: the inputs see p, q and the tail swing through X1's and X2's gate-drain and
 * gate-source capacitance only; the pair is kept small for that reason (about 4 fF of gate
 * area capacitance each, an estimate, against the adder's 0.35 pF). comp_t, on the adder network
 * with the loop's phases, reads at most 5.4 mV on sp and 1.8 mV on sp - sn at tt (3.3 and 0.86 mV
 * at ss_cold), from pc's rise until the adder's plates are released; the differential part
 * comes with regeneration, after the decision.
-* Internal nodes x, y (StrongARM outputs), xb, yb (their inverses), p, q (input-pair drains)
-* and tl (tail) keep these names: benches reach them.
+* Internal nodes x, y (StrongARM outputs), xb, yb (their inverses), p, q (input-pair drains),
+* tl (tail) and dl, dlb (the SR latch) keep these names: benches reach them.
 
 .subckt comp inp inn pc d db vdd vss
 * tail switch: 1.5 um, as wide as the input pair, so that the tail falls fast and the pair's
@@ -55,18 +55,26 @@ Xix xb x vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 
 Xipx xb x vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xiy yb y vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xipy yb y vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* SR latch, two NOR gates: d = nor(yb, db), db = nor(xb, d); xb high (x fell, inp > inn)
-* clears db and so sets d; with xb and yb low (reset) the latch holds. nfets 0.42 um
-* (minimum); series pfets 0.84 um each, twice minimum, so that the rising output is not the
-* slow one into its 20 fF (comp_t's delay includes it)
-Xna d yb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnb d db vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SR latch, two NOR gates: dl = nor(yb, dlb), dlb = nor(xb, dl); xb high (x fell, inp > inn)
+* clears dlb and so sets dl; with xb and yb low (reset) the latch holds. nfets 0.42 um
+* (minimum); series pfets 0.84 um each, twice minimum, so that the rising side is not the slow
+* one. Its nodes carry only each other's gates and one output inverter each: the DAC gating logic
+* and its line hang on the buffers below, so that the gating's edges (p2d switching the NAND
+* gates whose inputs are d and db) couple into the buffers, never into the latch's own nodes
+Xna dl yb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnb dl dlb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpa sa yb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xpb d db sa vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnc db xb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnd db d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpb dl dlb sa vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnc dlb xb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnd dlb dl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpc sb xb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xpd db d sb vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd dlb dl sb vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* output buffers: d = not dlb, db = not dl (the same sense as the latch's own nodes). nfet 1 um,
+* pfet 2 um: each drives its 20 fF line in about 0.1 ns both ways, and presents 3 fF to the latch
+Xbdn d dlb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbdp d dlb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbbn db dl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbbp db dl vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire estimate: the pc line across the latch, about 20 um of metal 1
 Cwpc pc vss 2f
 .ends comp

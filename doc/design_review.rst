@@ -47,7 +47,7 @@ kind. Figures of the conversion runs come from the CI run named in the README (e
      - inverter current must track the bias; booster currents ratioed
      - ota1_dc, ota1_boost, int1_step
      - met: booster margins 89.7 to 103.9 degrees at the five corners (ota1_boost, extracted
-       ota1; 72.8 to 85.5 degrees on the schematic); int1_step 4.5 to 27.3 ppm left at 460 ns (tt, ss_cold, ff_hot, extracted int1)
+       ota1; 72.8 to 85.5 degrees on the schematic); int1_step 5.0 and 10.2 ppm left at 460 ns at tt and ss_cold and 122 ppm at ff_hot (extracted int1, CI run of ad72a4b; 4.5 to 27.3 ppm before bootsw's capacitor grew): at ff_hot the step is over by 0.5 us and the rest is a drift of the held phase, 29 ppm/us (hold_drift_ppm_us), whose source is not found
    * - R8
      - windowed means and agreement
      - conv windows from cycle 51; agreement needs the model
@@ -72,7 +72,7 @@ kind. Figures of the conversion runs come from the CI run named in the README (e
        (five corners, 10 mismatch samples); missed_decisions in conv and conv_tt
      - met: p2h holds the plates 1.4 ns or more after pc is back in reset and falls 5.4 ns or
        more before p1a (clkgen_t, ff_cold worst); comp_t decides +/-1 mV right at every corner,
-       0 missed in 10 samples, offset spread 8.4 mV, kickback's differential part about 1.7 mV
+       0 missed in 10 samples, offset spread 11.6 mV (sigma), kickback's differential part about 1.7 mV
        (tt); in the loop 0 missed decisions in every conv and conv_tt run (CI run)
    * - R13
      - the loop's figures depended on the solver

@@ -71,7 +71,7 @@ The project's own rows and figures shown but not locked:
 | loop_missed_decisions: pc pulses that do not regenerate | 0 | 0 | every corner | conv, conv_tt, loop |
 | y1_cm, y2_cm: integrators' common mode against vcm | 50 mV | y1 34.8 mV (tt 16.1, ss_cold 32.2, ss_hot 7.7, ff_hot 3.7; 98.0 mV at ff_cold in the CI run of 856656e, before the fix); y2 20.6 mV | ff_cold | conv, loop (CI run) |
 | comp_missed, comp_decisions: comparator on the adder network, +/-1 mV | 0 | 0 missed, 0 wrong | every corner | comp_t, schematic |
-| comp_missed_mismatch, comp_offset_sigma: 10 samples at tt | 0; shown | 0 missed; offset sigma 8.4 mV | tt | comp_t, schematic |
+| comp_missed_mismatch, comp_offset_sigma: 10 samples at tt | 0; shown | 0 missed; offset sigma 11.6 mV | tt | comp_t, schematic |
 | offset_mean, offset_sigma (shown): input-referred offset after auto-zero, 10 samples | none | -0.49 mV mean, 1.45 mV sigma | tt | offset_t, loop |
 | adder_weights: y2's weight over y1's | 2 to 3 | 2.40 | ss_cold | adder_t, schematic |
 | int1_noise_dr (shown, an estimate): DR implied by INT1's noise and kT/C | 89 dB | 87.9 dB (missed; 88.96 dB on the schematic) | ff_hot | int1_noise, extracted int1 |
@@ -84,7 +84,7 @@ The project's own rows and figures shown but not locked:
 | clk_pc_before_p2h, clk_p2h_before_p1a: the adder's plates held through the decision | 0.5 ns, 2 ns | 1.41 ns, 5.38 ns | ff_cold | clkgen_t, schematic |
 | comp_delay: 1 mV decision | at most 20 ns | 2.87 ns | ss_cold | comp_t, schematic |
 | boost_n_margin, boost_p_margin (shown) | 60 deg | 89.7 deg | ff_hot | ota1_boost, extracted |
-| int1_settling (shown, a stretch row): step left at 460 ns | 100 ppm | 122 ppm (missed; 27.3 ppm in the CI run of 856656e, before bootsw's capacitor grew) | ff_hot | int1_step, loop |
+| int1_settling (shown, a stretch row): step left at 460 ns | 100 ppm | 122 ppm (missed; 27.3 ppm in the CI run of 856656e, before bootsw's capacitor grew); the step is over by 0.5 us, and what is left is a drift of the held phase, 29 ppm/us (hold_drift_ppm_us), that a 500 ns phase has no time to show; its source is not found | ff_hot | int1_step, loop |
 | ota2_gain (shown): vcm +/- 0.4 V | none | 76.3 dB | ss_cold | ota2_dc, schematic |
 
 Simulation speed and CI time (design review, finding R11). The transistor loop (the drawn cells extracted) runs at about 0.13 cycles a second at tt with the CI's runs side by side (conv: 251 cycles in 1951 s), against the architecture's target of 5. By corner a 251-cycle conv run took 1902 s (ff_hot) to 2818 s (ff_cold) in the CI run of efcc422, and conv_tt 2751 s; a conv_tt run of make solver-check at fine settings shared the machine through it. The time-step guide at the decisions (design review, finding R13) costs about 1.3 to 2 times at tt and the hot corners and little at ff_cold, where every switching event already costs about twice the Newton iterations (design notes, Speed). The whole CI (`.ci/run` on a clean clone, 8 cores) took 2905 s, 48 minutes, over the 30-minute aim, and conv at ff_cold ran 47 minutes against the 20-minute aim for any bench: both are on the pending list (speed_conv_ff_cold).

@@ -46,7 +46,7 @@ row. Nothing here comes from a model: the Python model is not built yet.
 | INT1 settling, step left after 460 ns | 4.5 to 27.3 ppm (tt, ss_cold, ff_hot) | int1_step, loop |
 | DR implied by INT1's noise and Cs1's kT/C at 125 C (an estimate) | 87.9 dB at ff_hot (88.96 dB on the schematic) | int1_noise, extracted int1 |
 | comparator decision for 1 mV | 2.87 ns (ss_cold) | comp_t, schematic |
-| comparator offset, 10 mismatch samples at tt | 8.4 mV sigma (the loop shapes it like quantization error) | comp_t, schematic |
+| comparator offset, 10 mismatch samples at tt | 11.6 mV sigma (the loop shapes it like quantization error) | comp_t, schematic |
 | clock non-overlap | 7.2 ns (ff_cold) to 16.0 ns (ss_cold) | clkgen_t, schematic |
 | bootstrapped switch on-resistance, 0.3 V to VDD-0.3 V | 0.62 kOhm (ss_cold, extracted); 0.947 kOhm (ss_hot, extracted) | sw_ron, bootsw_ron |
 | area: ota1 (one half of INT1's OTA) | 1,684.8 um^2 (36.8 x 45.8 um) | drawn outline |

@@ -206,15 +206,69 @@ name the bench and corner that gave them, and say schematic or extracted.
   the run time, beyond the conversion benches' 60-minute time-out); the item stays pending.
 - **After bootsw's capacitor grew (140 fF) two figures moved** (CI run of efcc422 against that of
   856656e): conv_tt's mean error 0.0032 to 0.0137 FS (limit 0.02 FS) and int1_step's residue at
-  460 ns at ff_hot 27.3 to 122 ppm (stretch aim 100 ppm, missed). Not studied yet; a bootsw draws
-  more charge from its in side as it turns off with the larger capacitor, which is where to look.
+  460 ns at ff_hot 27.3 to 122 ppm (stretch aim 100 ppm, missed). conv_tt's error was not the
+  capacitor's: it was the latched bit's upsets at the start of phase 2 (below), 0.00005 FS once
+  the guide covers them.
+- **int1_step's 122 ppm at ff_hot is a drift of the held phase, not slow settling.** A copy of
+  int1_step (ff_hot, extracted int1) read y1d every 100 ns of the held phase 2: the step is over by
+  t0 + 0.5 us (126 ppm still to come, the same at 0.6 us), and from there the share still to come
+  falls in a straight line, about 36 ppm/us at first and 29 ppm/us over the last 2 us, to the end
+  value at 4.4 us: about 5 uV/us on y1d, which a 500 ns phase has no time to show and which the
+  figure counts over 3.94 us. vrefp, ap and an hold to 10 uV meanwhile. The source of the drift
+  (leakage at 125 C into the x nodes, or charge through a switch) is not found. int1_step now also
+  prints hold_drift_ppm_us, so the two parts can be told apart in every run.
 - **y1 and y2 swing wider than the ideal loop at ff_hot.** conv at commit 0351bee: y1 0.49 V and
   y2 0.23 V differential at ff_hot against the ideal loop's 0.30 and 0.08 V at +0.3 FS; 0.29 to
   0.32 V and 0.073 to 0.090 V at the four other corners. Headroom holds (0.665 V at ff_hot). In
-  the CI run of 856656e the wide corners were ss_cold and ss_hot instead. Cause not studied yet.
+  the CI run of 856656e the wide corners were ss_cold and ss_hot instead. Cause: the latched bit's
+  upsets at the start of phase 2 (below); with the guide over phase 2's start, 0.32 and 0.085 V.
 - **The first solver-check run timed out.** The fine run (reltol 1e-4, 2 ns steps, the guide at
   0.5 ns) of the 351-cycle conv_tt took over signoff's 30-minute limit. Fix: its configuration in
   the make target sets patience = 3.
+- **The latched bit changed state in mid-cycle, as phase 2 began.** The demo run at tt (120
+  cycles, +0.3 FS, the drawn cells extracted, at ad72a4b) showed bs falling at 53.52 us and rising
+  at 103.52 us, 0.52 us into those cycles, half a cycle after the decisions it should have held. A
+  copy of the run to 55 us with the comparator's and the phases' nodes saved: the StrongARM was in
+  reset (x and y at vdd, xb and yb at 0), and bs went from 1.794 V to 0.285 V in one 1.1 ns step
+  while p2d rose (0.94 V to 1.81 V), then rang from step to step (-0.066, 0.051, -0.033 V), the
+  trapezoidal rule's mark of a step too long for the event. Around it the solver took 1.1 to
+  2.5 ns steps across the phase-2 edges (p2, p2h, p2d), which the time-step guide did not cover. A
+  copy of conv_tt on the same cells read bs at 0.3, 0.75 and 0.98 us of each cycle: 6 of 300
+  cycles upset (5 of them 0 to 1), so that phase 2's DAC integrated 75 ones where the comparator
+  had decided 71. This was conv_tt's error in the CI run of ad72a4b: 0.0137 FS from the
+  waveform's mean (which counts half of each upset cycle), 0.0267 FS from the decisions, while the
+  DAC's bits averaged -0.5000 exactly. The same cells at reltol 1e-4 (solver_decisions' third
+  attempt) had no upset: -0.5002 from the waveform and -0.5000 from the decisions.
+  - First fix, at the circuit, which did not cure it: the SR latch's nodes drove the DAC gating
+    in int1 (about 20 fF, NAND gates that p2d switches) directly; each now drives one inverter (1
+    and 2 um), and the inverters drive d and db. comp_t at tt and ss_cold still decides right and
+    misses nothing (delay 0.795 and 2.242 ns; the ten samples' offsets are unchanged to 0.01 mV).
+    conv at tt (old guide) still read 4 upsets in 200 cycles: the latch changes state inside the
+    solver's step, not through a kick it could be shielded from (the rig's supply is ideal).
+  - Fix at the benches' settings: a third window of the time-step guide, 505 to 550 ns after
+    clk rises, over the start of phase 2 (breakpoints every 0.5 ns). conv at the five corners and
+    conv_tt, single runs side by side on this tree: latch_upsets 0 everywhere, and decisions
+    against the sign of s outside +/-2 mV 0 of 200 at tt, ss_cold, ss_hot and ff_cold, 1 of 200
+    at ff_hot (cycle 56, s = -3.26 mV) and 0 of 300 in conv_tt. conv_tt's error fell to 0.00005
+    FS and conv's at tt to 0.0001 FS; y1 and y2 now swing 0.29 to 0.33 V and 0.068 to 0.109 V at
+    the five corners, against the ideal loop's 0.30 and 0.08 V at +0.3 FS (ff_hot's 0.49 and
+    0.23 V were the upsets). The runs took 1971 to 2538 s for conv (ff_cold longest) and 2829 s
+    for conv_tt, six at once.
+  - conv and conv_tt print latch_upsets (bs crossing VDD/2 from 200 ns into a cycle to 20 ns
+    before its end), which the project's rows hold at 0 at every corner. On the copy of the demo
+    run with the old comparator and the old guide it counted the upset at 53.52 us (cycle 54).
+- **Decisions against the adder's output at the benches' settings (R13's aim), met with the
+  phase-2 window.** Before it, conv_tt decided 4 of 300 cycles against the sign of s outside
+  +/-2 mV (|s| 2.7 to 3.8 mV, CI runs of efcc422 and ad72a4b), and the fine settings 0 of 300
+  (make solver-check at ba7deca, 6474 s against 2247 s). Attempts: the guide at 1 ns (17 of 200
+  at ff_hot with the drawn cells), at 0.5 ns (4 of 300 in conv_tt), then each lever of the fine
+  settings alone on conv_tt at tt (cells of ad72a4b, three runs side by side with others): the
+  guide at 0.25 ns 1 of 300 (3308 s), reltol 1e-4 0 of 300 (3855 s), both 0 of 300 (4734 s),
+  against 2296 s for the benches' settings in the CI run; reltol 1e-4 costs about 1.7 times the
+  run time, which would take conv at ff_cold past its 60-minute time-out. With the window over
+  phase 2's start the benches' settings decide 0 of 300 in conv_tt (2829 s). Whether the upsets
+  had a part in those decisions is not shown: each change of settings gives the loop another
+  trajectory, so no cycle can be compared across runs.
 - **The conversion decks' power figure failed in control form.** `meas ... avg par('...')` is not
   accepted inside a .control section. Fix: the instantaneous power is a vector, then averaged.
 - **A decision read at the wrong instant.** The offset bench's first run took bs at the cycle's
@@ -293,6 +347,17 @@ name the bench and corner that gave them, and say schematic or extracted.
   nfet on bb gated by ck (against Mcb's channel charge) was tried on the extracted cell and not
   drawn: at 2 um it took bb's dip from 2.9 to 1.3 mV and Mct's |Vgs| to 1.9813 V, the ck line's
   own level against vdd (1.9812 V), and left the figure where it was. Open.
+- **Gate resistors against the clock lines' overshoot made the stress worse** (bootdrv, a trial
+  on the schematic, bootdrv_t at ff_hot, not adopted). A 10 kOhm resistor from ckb to Mcb's gate
+  filtered the line's bump: Mcb's |Vgs| 1.9833 V to 1.9809 V. The driver's peak was then Mct's
+  |Vgs|, 1.9820 V (bb's dip), and Mpn's and Mck's, 1.9812 V (the ck line 1.2 mV under vss). With
+  10 kOhm on ck's entry too (Mck's and Mpn's gates), 30 kOhm on ckb's (Mcb and the dummy Mdn) and
+  a 3 um dummy nfet on bb gated from the filtered ck, the gate node behind the resistor took n's
+  rise through Mpn's gate-to-drain capacitance and fell to -92 mV: Mpn's |Vgs| 2.07 V. Cause: a
+  gate behind a resistor is no longer held by the line's driver, so the coupling from the device's
+  own drain moves it further than the line's bump did. The first read of that run printed 1.9815 V
+  because the bench did not save the new gate node and its expression kept the previous device's
+  value; only runs with every measured node saved are quoted here.
 - **y1's common mode missed at ss_cold (74.3 mV) and ff_cold (98.0 mV)** (conv, extracted int1,
   CI run; 58.6 mV at ff_cold and 31.7 mV at ss_cold on the schematic, in a 61-cycle copy of conv
   read over cycles 41 to 60, y1 below vcm). The weak ratio (2 Cm against Ci1 = 1/8) only sets how
