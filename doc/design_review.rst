@@ -6,7 +6,7 @@ and the three cases of a second reading of the plan, each with the run that cove
 result. The findings and their fixes stand in the project's design review; the cases are written
 out below the table. "Extracted" means the drawn cells (ota1, bootsw, int1sw, int1) simulated
 from their extracted netlists, every other block from its schematic; the loop runs are of that
-kind. Figures of the conversion runs come from the CI run named in the README (efcc422).
+kind. Figures of the conversion runs come from the CI run named in the README (17d6db9).
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ kind. Figures of the conversion runs come from the CI run named in the README (e
    * - R4
      - swing is every instant, kicks included
      - conv headroom_v, every time step of cycles 51 to 250; the model's histograms: not built
-     - met: headroom 0.535 V worst (ss_cold) over every instant of cycles 51 to 250, 0.646 V at tt (conv, loop, CI run of efcc422); the model histograms: not built
+     - met: headroom 0.533 V worst (ss_cold) over every instant of cycles 51 to 250, 0.659 V at tt (conv, loop, CI run of 17d6db9); the model histograms: not built
    * - R5
      - the ideal-loop noise test needs the real quantizer gain
      - the model's ideal-loop test
@@ -47,7 +47,7 @@ kind. Figures of the conversion runs come from the CI run named in the README (e
      - inverter current must track the bias; booster currents ratioed
      - ota1_dc, ota1_boost, int1_step
      - met: booster margins 89.7 to 103.9 degrees at the five corners (ota1_boost, extracted
-       ota1; 72.8 to 85.5 degrees on the schematic); int1_step 5.0 and 10.2 ppm left at 460 ns at tt and ss_cold and 122 ppm at ff_hot (extracted int1, CI run of ad72a4b; 4.5 to 27.3 ppm before bootsw's capacitor grew): at ff_hot the step is over by 0.5 us and the rest is a drift of the held phase, 29 ppm/us (hold_drift_ppm_us), whose source is not found
+       ota1; 72.8 to 85.5 degrees on the schematic); int1_step 3.6 and 3.2 ppm left at 460 ns at tt and ss_cold and 131 ppm at ff_hot (extracted int1, CI run of 17d6db9; 4.5 to 27.3 ppm before bootsw's capacitor grew): at ff_hot the step is over by 0.5 us and the rest is a drift of the held phase, 31 ppm/us (hold_drift_ppm_us), whose source is not found
    * - R8
      - windowed means and agreement
      - conv windows from cycle 51; agreement needs the model
@@ -55,7 +55,7 @@ kind. Figures of the conversion runs come from the CI run named in the README (e
    * - R9
      - c2 = 1/5 for the swing
      - conv y2_swing_v
-     - met: y2's differential swing 0.073 to 0.229 V, headroom met at every corner (conv, loop, CI run of efcc422); the ideal loop keeps y2 within 0.08 V at +0.3 FS: 0.073 to 0.090 V at tt, ss_cold, ss_hot and ff_cold, 0.229 V at ff_hot (y1 0.49 V there), not yet explained (in the CI run of 856656e the wide corners were ss_cold and ss_hot, 0.16 and 0.19 V)
+     - met: y2's differential swing 0.068 to 0.109 V and y1's 0.29 to 0.33 V, headroom met at every corner (conv, loop, CI run of 17d6db9); the ideal loop keeps y2 within 0.08 V and y1 within 0.30 V at +0.3 FS; the widest is ss_cold (y2 0.109 V, y1 0.33 V), not studied. ff_hot's 0.229 V and 0.49 V in the CI run of efcc422 were the latched bit's upsets at the start of phase 2 (R12)
    * - R10
      - mid-rail switches need bootstrapped gates
      - sw_ron, bootsw_ron, bootdrv_t
@@ -65,7 +65,7 @@ kind. Figures of the conversion runs come from the CI run named in the README (e
    * - R11
      - CI time
      - the loop's speed and the CI time, in the README
-     - missed: about 0.13 cycles a second at tt (CI run of efcc422, runs side by side); CI 48 minutes against 30, conv at ff_cold 47 minutes against 20; pending
+     - missed: about 0.12 cycles a second at tt (CI run of 17d6db9, runs side by side); CI 53 minutes against 30, conv_tt 52 minutes and conv at ff_cold 47 against 20; pending
    * - R12
      - the adder's nodes floated while the comparator decided
      - addnet with p2h (clkgen_t's p2h rows); comp_t on the adder network with the loop's phases
@@ -73,23 +73,26 @@ kind. Figures of the conversion runs come from the CI run named in the README (e
      - met: p2h holds the plates 1.4 ns or more after pc is back in reset and falls 5.4 ns or
        more before p1a (clkgen_t, ff_cold worst); comp_t decides +/-1 mV right at every corner,
        0 missed in 10 samples, offset spread 11.6 mV (sigma), kickback's differential part about 1.7 mV
-       (tt); in the loop 0 missed decisions in every conv and conv_tt run (CI run)
+       (tt); in the loop 0 missed decisions in every conv and conv_tt run, and 0 latch upsets
+       (the latched bit crossing VDD/2 after the decision; 6 of 300 in conv_tt before the
+       time-step guide covered phase 2's start) at every corner (CI run of 17d6db9)
    * - R13
      - the loop's figures depended on the solver
      - the time-step guide (tools/decision_steps.py); make solver-check; tools/decisions.py on
        each conversion run's record
-     - the benches run with breakpoints every 0.5 ns at the decision and the resets: 0 of 200 decisions against the sign of s outside +/-2 mV in conv at four corners and 1 of 200 at tt (s = -3.8 mV), 4 of 300 in conv_tt at tt, all within 5 mV (CI run of efcc422; pending); the fine-settings comparison gave 0 of 300 in both runs on the schematic at the 1 ns guide, and with the drawn cells 0 of 300 at fine settings against 4 of 300 at the benches' (ba7deca): the four are the solver's
+     - met: the benches run with breakpoints every 0.5 ns at the decision, the resets and the start of phase 2: 0 of 300 decisions against the sign of s outside +/-2 mV in conv_tt, 0 of 200 in conv at tt, ss_cold, ss_hot and ff_cold and 1 of 200 at ff_hot (s = -3.26 mV), no latch upset (CI run of 17d6db9). Before the third window, with the drawn cells, the benches' settings decided 4 of 300 in conv_tt against 0 of 300 at fine settings (make solver-check at ba7deca), and reltol 1e-4 alone 0 of 300 at 1.7 times the run time; the fine-settings comparison has not been rerun with the third window
    * - R14
      - INT2's common mode was held weakly
      - conv y1_cm, y2_cm rows (common mode 2 ns before each integrating phase ends)
-     - y2 met at every corner, 25.6 mV worst (ff_cold); y1 missed at ss_cold (74.3 mV) and ff_cold (98.0 mV) in the CI run, met after the fix (switches that open on the floating y1 take their bootstrap side off it, Cm doubled) at every corner: 34.8 mV worst (ff_cold), tt 16.1, ss_cold 32.2, ss_hot 7.7, ff_hot 3.7 mV (conv, loop, CI run of efcc422, with the 140 fF bootsw; 25.3 mV at ff_cold before that capacitor grew)
+     - y2 met at every corner, 25.6 mV worst (ff_cold); y1 missed at ss_cold (74.3 mV) and ff_cold (98.0 mV) in the CI run, met after the fix (switches that open on the floating y1 take their bootstrap side off it, Cm doubled) at every corner: 33.3 mV worst (ss_cold), tt 15.3, ss_hot 7.3, ff_cold 32.8, ff_hot 4.2 mV; y2 21.3 mV worst (conv, loop, CI run of 17d6db9)
    * - R15
      - the bootstrapped switch overstressed a device
      - sw_ron and bootdrv_t at ss_cold and ff_hot: every device's largest Vds, Vgs and Vgd
      - steady stress met (1.0 VDD); edges missed at ff_hot: 1.9833 V (sw_ron, extracted bootsw)
        and 1.9830 V (bootdrv_t) against 1.98 V, from 2.10 V before the rework and 1.9871 V before
        the dummy Mdn on n; the figure is now Mcb's gate on the bench's ckb line, which the kit
-       inverter drives 3 mV over VDD, and inside the cells 1.9828 V (Mct); pending
+       inverter drives 3 mV over VDD, and inside the cells 1.9828 V (Mct); gate resistors against
+       the lines' bump were tried on bootdrv (third attempt) and made Mpn's gate worse; pending
    * - R16
      - the first integrator's noise before drawing
      - int1_noise (.noise of the held phase, referred to the input, an estimate)
@@ -100,7 +103,7 @@ kind. Figures of the conversion runs come from the CI run named in the README (e
    * - R17
      - the loop bench copied int1's instances
      - int1 brings otap/outp and otan/outn to pins; int1_loop instantiates int1
-     - met: the stability row on the extracted int1, 79.9 degrees worst (ff_cold, common mode),
+     - met: the stability row on the extracted int1, 79.98 degrees worst (ff_cold, common mode),
        83.1 to 84.5 degrees differential
    * - case 1
      - the bias source's parallel resistance

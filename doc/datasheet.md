@@ -34,18 +34,18 @@ row. Nothing here comes from a model: the Python model is not built yet.
 
 | figure | value | bench, corner, view |
 |---|---|---|
-| bitstream mean error, -0.5 FS DC, 300 cycles | 0.0137 FS | conv_tt, tt, loop (CI run of efcc422) |
-| bitstream mean error, +0.3 FS DC, 200 cycles | 0.0100 FS at most, at ff_cold (five corners) | conv, loop (CI run of efcc422) |
-| least headroom of y1, y2 (+0.3 FS) | 0.535 V at ss_cold (limit 0.3 V) | conv, loop (CI run of efcc422) |
-| integrators' differential swing (+0.3 FS; ideal loop 0.30 V and 0.08 V) | y1 0.29 to 0.49 V, y2 0.073 to 0.23 V (largest at ff_hot; 0.30 to 0.32 V and 0.073 to 0.090 V at the other corners) | conv, loop (CI run of efcc422) |
-| power, converting -0.5 FS | 72.9 uW | conv_tt, tt, loop (CI run of efcc422) |
-| input-referred offset after auto-zero, 10 mismatch samples | -0.49 mV mean, 1.45 mV sigma | offset_t, tt, loop |
+| bitstream mean error, -0.5 FS DC, 300 cycles | 0.00005 FS | conv_tt, tt, loop (CI run of 17d6db9) |
+| bitstream mean error, +0.3 FS DC, 200 cycles | 0.0098 FS at most, at ff_cold (0.0001 to 0.0098 FS at the five corners) | conv, loop (CI run of 17d6db9) |
+| least headroom of y1, y2 (+0.3 FS) | 0.533 V at ss_cold (limit 0.3 V) | conv, loop (CI run of 17d6db9) |
+| integrators' differential swing (+0.3 FS; ideal loop 0.30 V and 0.08 V) | y1 0.29 to 0.33 V, y2 0.068 to 0.109 V (largest at ss_cold) | conv, loop (CI run of 17d6db9) |
+| power, converting -0.5 FS | 72.8 uW | conv_tt, tt, loop (CI run of 17d6db9) |
+| input-referred offset after auto-zero, 10 mismatch samples | 0.52 mV mean, 1.37 mV sigma | offset_t, tt, loop (CI run of 17d6db9) |
 | first-integrator OTA DC gain, 0.3 V to VDD-0.3 V | 94.8 dB worst (ff_hot); 105.3 dB least of 20 mismatch samples at tt | ota1_dc, extracted |
-| INT1 loop phase margin, integrating phase | 79.9 deg worst (ff_cold, common mode) | int1_loop, extracted int1 |
-| INT2 loop phase margin | 82.4 deg worst (ff_cold) | int2_loop, schematic |
-| INT1 settling, step left after 460 ns | 4.5 to 27.3 ppm (tt, ss_cold, ff_hot) | int1_step, loop |
+| INT1 loop phase margin, integrating phase | 79.98 deg worst (ff_cold, common mode) | int1_loop, extracted int1 |
+| INT2 loop phase margin | 82.5 deg worst (ff_cold) | int2_loop, schematic |
+| INT1 settling, step left after 460 ns | 3.6 ppm (tt), 3.2 ppm (ss_cold), 131 ppm (ff_hot: the step is over by 0.5 us, the rest a drift of the held phase, 31 ppm/us) | int1_step, loop (CI run of 17d6db9) |
 | DR implied by INT1's noise and Cs1's kT/C at 125 C (an estimate) | 87.9 dB at ff_hot (88.96 dB on the schematic) | int1_noise, extracted int1 |
-| comparator decision for 1 mV | 2.87 ns (ss_cold) | comp_t, schematic |
+| comparator decision for 1 mV | 2.24 ns (ss_cold) | comp_t, schematic (CI run of 17d6db9) |
 | comparator offset, 10 mismatch samples at tt | 11.6 mV sigma (the loop shapes it like quantization error) | comp_t, schematic |
 | clock non-overlap | 7.2 ns (ff_cold) to 16.0 ns (ss_cold) | clkgen_t, schematic |
 | bootstrapped switch on-resistance, 0.3 V to VDD-0.3 V | 0.62 kOhm (ss_cold, extracted); 0.947 kOhm (ss_hot, extracted) | sw_ron, bootsw_ron |
@@ -66,10 +66,10 @@ at ss_hot and ff_hot.
 
 ![ota1 gain against output level](plots/ota1_gain.png)
 
-The modulator converting +0.3 FS at tt (bench demo, schematic, from an earlier run: before the
-adder's plates were held through the decision and before the time-step guide, so its y1 and y2
-swing wider than the CI run's; not redrawn since): y1 and y2 (differential) and the bitstream,
-from the supply ramp on.
+The modulator converting +0.3 FS at tt (bench demo, loop, `make demo` at commit 17d6db9): y1 and
+y2 (differential) and the bitstream, from the supply ramp on. The bitstream's mean over cycles 21
+to 120 is 0.3001, and bs changes state only at the decisions (no edge later than 200 ns into a
+cycle).
 
 ![demo run](plots/demo.png)
 

@@ -290,6 +290,10 @@ name the bench and corner that gave them, and say schematic or extracted.
   itl4 30, gmin 1e-11, abstol 1e-10 with vntol 1e-5, xmu 0.3 and 0.4, method=gear, trtol 14
   (which also brought back wrong decisions), bypass. The guide's breakpoints cost nothing extra at
   ff_cold (227,067 iterations against 243,905 without). Open: see the pending list.
+- **The guide's third window, over the start of phase 2, cost about 1.2 times.** In the CI run
+  of 17d6db9 conv took 2090 to 2791 s and conv_tt 3105 s, against 1557 to 2438 s and 2296 s in
+  that of ad72a4b (both with the drawn cells, runs side by side), and the whole CI 3203 s against
+  2523 s. conv_tt's 52 minutes are within 14% of its 60-minute time-out.
 
 ## The first integrator's noise (design review, finding R16)
 
