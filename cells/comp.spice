@@ -58,9 +58,8 @@ Xipy yb y vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 * SR latch, two NOR gates: dl = nor(yb, dlb), dlb = nor(xb, dl); xb high (x fell, inp > inn)
 * clears dlb and so sets dl; with xb and yb low (reset) the latch holds. nfets 0.42 um
 * (minimum); series pfets 0.84 um each, twice minimum, so that the rising side is not the slow
-* one. Its nodes carry only each other's gates and one output inverter each: the DAC gating logic
-* and its line hang on the buffers below, so that the gating's edges (p2d switching the NAND
-* gates whose inputs are d and db) couple into the buffers, never into the latch's own nodes
+* one. Its nodes carry only each other's gates and one output inverter each; the DAC gating logic
+* and its line hang on the buffers below
 Xna dl yb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xnb dl dlb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpa sa yb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -69,8 +68,12 @@ Xnc dlb xb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 Xnd dlb dl vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpc sb xb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpd dlb dl sb vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* output buffers: d = not dlb, db = not dl (the same sense as the latch's own nodes). nfet 1 um,
-* pfet 2 um: each drives its 20 fF line in about 0.1 ns both ways, and presents 3 fF to the latch
+* output buffers: d = not dlb, db = not dl (the same sense as the latch's own nodes). They take
+* the 20 fF line off the latch, which then sets faster: comp_t's 1 mV decision 2.24 ns at ss_cold
+* against 2.87 ns with the latch driving the line. They were added against the latched bit's
+* upsets at phase 2's start, which they did not cure (the solver's; the time-step guide did).
+* nfet 1 um, pfet 2 um, twice as wide for the PMOS's lower mobility so that both edges into the
+* line take about the same time (an estimate, about 0.1 ns), each pair about 3 fF on the latch
 Xbdn d dlb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbdp d dlb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbbn db dl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

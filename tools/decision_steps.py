@@ -20,8 +20,8 @@ ff_cold on the schematic, but 4 and 17 of 200 at ss_hot and ff_hot once the draw
 extracted (conv); at 0.5 ns, none of 50 at ff_hot with the drawn cells, at 1.3 times the run
 time of 1 ns there.
 A third window covers the start of phase 2 (clk falls at 500 ns): p2, p2h and p2d rise there
-(p2d, the DAC gating's clock, 513 to 540 ns at the five corners from clkgen_t's gap and lag
-figures, 522 ns in the loop at tt). Without it the solver crossed those edges in 1.1 to 2.5 ns
+(p2d, the DAC gating's clock, about 513 to 540 ns at the five corners, an estimate from
+clkgen_t's gap and lag figures; 522 ns in the loop at tt). Without it the solver crossed those edges in 1.1 to 2.5 ns
 steps, and the comparator's SR latch, holding its decision, changed state within one such step
 in 2 of 120 cycles of the demo run at tt and in 6 of 300 of conv_tt (latch_upsets; the DAC then
 integrated the other bit).
