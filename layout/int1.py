@@ -37,9 +37,12 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import draw  # noqa: E402
+import primitives  # noqa: E402
+from bootsw import bootsw  # noqa: E402
+from int1sw import draw_int1sw  # noqa: E402
+from ota1 import ota1  # noqa: E402
 
-draw.LAYER.setdefault("m4_label", (71, 5))
+primitives.LAYER.setdefault("m4_label", (71, 5))
 
 WIRE = 400          # met3 and met4 wires: 0.1 past a via3 each side (m3.4 0.065, m4.3 0.065)
 SPACE = 400         # between wires of different nets (m3.2 and m4.2 ask 0.3)
@@ -102,7 +105,7 @@ def box(c, layer, x1, y1, x2, y2):
 
 def pad3(c, x, y):
     """A via3 with met3 and met4 landings."""
-    draw.via3(c, x, y)
+    primitives.via3(c, x, y)
     box(c, "m3", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
     box(c, "m4", x - PAD4 // 2, y - PAD4 // 2, x + PAD4 // 2, y + PAD4 // 2)
 
@@ -249,8 +252,7 @@ def placed_ports(layout, child, trans, rename):
 
 def child_int1sw(layout):
     """int1sw's cell (a klayout.db.Cell), drawn by layout/int1sw.py."""
-    import int1sw
-    cell = int1sw.draw_int1sw(layout)
+    cell = draw_int1sw(layout)
     return getattr(cell, "cell", cell)
 
 
@@ -259,9 +261,9 @@ N_TRACKS, S_TRACKS, W_TRACKS = 19, 16, 15     # by hand, two or three spare; ass
 
 
 def draw_int1(layout):
-    c = draw.Cell(layout, "int1")
-    ota = draw.ota1(layout).cell
-    bsw = draw.bootsw(layout).cell
+    c = primitives.Cell(layout, "int1")
+    ota = ota1(layout).cell
+    bsw = bootsw(layout).cell
     sw = child_int1sw(layout)
     ob, bb, sb = ota.bbox(), bsw.bbox(), sw.bbox()
 

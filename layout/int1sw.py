@@ -3,8 +3,8 @@
 
     $PYTHON_EXE layout/draw.py int1sw build/gds/int1sw.gds
 
-draw_int1sw(layout) returns the cell "int1sw". It reuses draw.py's generators (MOSFET strips, tap
-rings, MIM units, tracks, trunks, vias). The p half is drawn west of the cell's axis (x = 0), the n
+draw_int1sw(layout) returns the cell "int1sw". It reuses layout/primitives.py's generators (MOSFET
+strips, tap rings, MIM units, tracks, trunks, vias). The p half is drawn west of the cell's axis (x = 0), the n
 half east of it as its mirror image with the n nets.
 
 Plan, north at the top (the OTA side), south the input and reference side:
@@ -69,13 +69,13 @@ import sys
 
 import klayout.db as db
 
-import draw
-from draw import (Cell, Strip, Zone, mim, nm, tap_ring, tie, trunks, via2, via3, BAR_GAP, BAR_H,
-                  CAPM_KEEP, ENDCAP, LICON, MIM_GAP, NPC_LICON, POLY_LICON, SD, TAP_W, NWELL_PDIFF,
-                  TRUNK)
+import primitives
+from primitives import (Cell, Strip, Zone, mim, nm, tap_ring, tie, trunks, via2, via3, BAR_GAP,
+                        BAR_H, CAPM_KEEP, ENDCAP, LICON, MIM_GAP, NPC_LICON, POLY_LICON, SD, TAP_W,
+                        NWELL_PDIFF, TRUNK)
 
-draw.LAYER.setdefault("m4_label", (71, 5))
-draw.LAYER.setdefault("m2_label", (69, 5))
+primitives.LAYER.setdefault("m4_label", (71, 5))
+primitives.LAYER.setdefault("m2_label", (69, 5))
 
 # ---- device sizes: W (um, all fingers), L (um), fingers; they equal cells/int1sw.spice -------
 SIZES = {

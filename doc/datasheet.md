@@ -73,6 +73,6 @@ cycle).
 
 ![demo run](plots/demo.png)
 
-The first integrator's layout (layout/int1.py with int1sw.py and draw.py; `make layout-plot`).
+The first integrator's layout (layout/int1.py with int1sw.py, ota1.py, bootsw.py and primitives.py; `make layout-plot`).
 
 ![int1 layout](plots/int1_layout.png)
