@@ -59,8 +59,8 @@ plots: demo
 	cp build/demo/demo.png doc/plots/demo.png
 
 # The drawn cells' GDS, from the drawing script (never committed): build/gds/CELL.gds for each
-# cell of DRAWN (ota1 and bootsw by layout/draw.py, int1sw by layout/int1sw.py, int1's assembly
-# by layout/int1.py, all through draw.py). Always redrawn (it takes seconds), so that a patched
+# cell of DRAWN (ota1 by layout/ota1.py, bootsw by layout/bootsw.py, int1sw by layout/int1sw.py,
+# int1's assembly by layout/int1.py, all on layout/primitives.py, through draw.py). Always redrawn (it takes seconds), so that a patched
 # copy of a script is never judged on an old GDS. The scripts need KLayout's Python module:
 # $PYTHON_EXE on this machine.
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -82,7 +82,7 @@ sim-%:
 
 $(VENV)/.ok:
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy matplotlib pytest
+	$(VENV)/bin/pip install --quiet numpy scipy matplotlib pytest
 	touch $@
 
 clean:

@@ -7,14 +7,23 @@ metermodulator: conversion of +0.3 full scale, with the integrators' headroom
 * y1_swing_v, y2_swing_v: the largest differential output |yp - yn| of each integrator in the
 *   window where it is valid (y1 at the end of phase 2, y2 at the end of phase 1, 10 ns before the
 *   phase ends); the ideal loop at +0.3 FS keeps y1 within 0.30 V and y2 within 0.08 V.
+* y1_start_v, y2_start_v, u_in_v: the state and input that the agreement post starts the model
+*   from (benches/agree_state.inc); the post prints model_diff.
 * latch_upsets: cycles in which the latched decision bs crosses VDD/2 after it has been taken
 *   (from 200 ns into the cycle to 20 ns before its end; benches/latch_upsets.inc).
 .param x = 0.3
 .include modulator_rig.inc
+* ota1 as a cell of its own, for the agreement post's block runs (model/agree.py): the
+* conversion's netlist holds ota1 only inside the flat extracted int1, and the post's ota1_dc run
+* needs the extracted ota1 as the model bench has it. Every port is on ground (no supply, no
+* current): it takes no part in the conversion.
+Xota1_post 0 0 0 0 0 0 0 0 0 0 0 ota1
 * clock: 2 ns edges, 1 MHz
 Vck ckn 0 PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 .save v(xdut.p1) v(xdut.p2) v(vcm)
 .save v(bs) v(vdd) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.pc) v(xdut.sp) v(xdut.sn) v(xdut.xcomp.x) v(xdut.xcomp.y)
+* the agreement post's start state and input (benches/agree_state.inc)
+.save v(vip_s) v(vin_s)
 * KLU: the same solution as the default sparse solver, faster on this circuit (transient only)
 .options klu
 .tran 10n 251u 0 20n uic
@@ -58,4 +67,5 @@ print bs_mean mean_error headroom_v y1_swing_v y2_swing_v
 .include cm_check.inc
 .include decision_record.inc
 .include latch_upsets.inc
+.include agree_state.inc
 .endc

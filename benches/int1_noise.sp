@@ -20,6 +20,11 @@ first integrator: noise of the integrating phase referred to the input, an estim
 *   in-band share is 1/OSR (OSR = 256): n_ota = gx^2 var_x / OSR. Cs1's kT/C, sampled in both
 *   phases on both sides, is 4 kT/(Cs1 OSR) with Cs1 = 1.5 pF at the run's temperature. The
 *   integrating phase's switch noise is in both terms (a double count of at most one kT/C).
+* The keepers of the closed switches' boost capacitors hold the voltage that each keeps in the
+* loop (design review, finding R21): the deck first runs the transient of the Cb probe
+* (benches/cb_probe.inc, cb_hold.inc) and prints cb_hold_v, the least of them, as int1_loop
+* does. The probe's devices stand apart from the summing nodes (joined only by the ideal vdd) and
+* add nothing to their noise.
 * Printed: gx, x_noise_uv (the weighted sampled noise at x, rms), n_ota_pv2 and n_ktc_pv2 (in-band,
 * differential, input-referred, in 1e-12 V^2), and dr_est_db = 10 log10(0.32 / (n_ktc + n_ota)),
 * the dynamic range that these two alone would allow (full-scale sine 0.32 V^2; quantization and
@@ -32,6 +37,9 @@ Btk tk 0 V = temper + 273.15
 Vnref nref 0 DC 0 AC 1
 Rnref nref 0 1 noisy=0
 .control
+* Cb's voltage in the loop (design review, finding R21): the Cb probe's transient, then the
+* keepers set to its voltages (benches/cb_hold.inc)
+.include cb_hold.inc
 op
 let tkel = v(tk)
 set tk_v = $&tkel

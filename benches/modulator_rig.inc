@@ -10,6 +10,8 @@
 * - The clock: the deck's own source drives ckn, which a kit inverter turns into clk; clk is high
 *   in the first half of each 1 us cycle (phase 1), so cycle n spans (n-1) us to n us.
 * - bs drives the input of a kit inverter, the load of the digital filter that follows.
+* - The clock's driver and bs's load run from vddb, a supply of the bench's own (not counted in
+*   the modulator's power).
 * - The time-step guide (decision_steps.inc): breakpoints every 0.5 ns where the comparator decides
 *   and resets and where the adder resets, so that no solver step crosses those edges (design review, finding R13).
 .include ../cells/int1.spice
@@ -30,7 +32,10 @@ Vin   vin_s 0 PWL(0 0 {tramp} {vdd/2-0.4*x})
 Rin   vin_s vinn 500
 Ib    vdd ibias 1u
 Rb    vdd ibias 100Meg
-Xckd  ckn 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
+* the bench's two kit inverters (the clock's driver and bs's load) take their supply from a
+* source of their own, vddb, so that the modulator's power counts none of theirs
+Vddb  vddb  0 PWL(0 0 {tramp} {vdd})
+Xckd  ckn 0 0 vddb vddb clk sky130_fd_sc_hd__inv_4
 Xdut  vinp vinn vrefp vrefn vcm ibias clk bs vdd 0 metermodulator
-Xload bs 0 0 vdd vdd bsb sky130_fd_sc_hd__inv_1
+Xload bs 0 0 vddb vddb bsb sky130_fd_sc_hd__inv_1
 .include decision_steps.inc

@@ -5,9 +5,11 @@ ota1_dc: DC gain of one ota1 half across its output range, biased by the bias ce
 * out and gp on vp1 (the auto-zero phase), taken first from the same circuit (same mismatch draw).
 * Gain at each level: dVout/dVgn from an .ac at 0.01 Hz.
 Vdd vdd 0 {vdd}
-* 1 uA reference: a current source with 1 GOhm in parallel, through an ammeter into ibias
+* 1 uA reference as in the conversions (benches/modulator_rig.inc): a current source with 100 MOhm
+* in parallel, through an ammeter into ibias, so that bias_current tests the source the
+* conversions run on
 Iref vdd ibs 1u
-Rref vdd ibs 1G
+Rref vdd ibs 100Meg
 Vmi ibs ibias 0
 Xbias ibias vp1 vp2 vbn vbp vcn vcp vrn vrp vcn2 vcp2 vdd 0 bias
 * ota1's supply through an ammeter: its whole current (main branch and both boosters)

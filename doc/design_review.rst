@@ -1,8 +1,8 @@
 Design review: the review table
 ===============================
 
-The design review of the plan (findings R1 to R11), the review of the first circuit (R12 to R17)
-and the three cases of a second reading of the plan, each with the run that covers it and its
+The design review of the plan (findings R1 to R11), the review of the first circuit (R12 to R17),
+the review of the drawn core (R18 to R23) and the three cases of a second reading of the plan, each with the run that covers it and its
 result. The findings and their fixes stand in the project's design review; the cases are written
 out below the table. "Extracted" means the drawn cells (ota1, bootsw, int1sw, int1) simulated
 from their extracted netlists, every other block from its schematic; the loop runs are of that
@@ -21,7 +21,8 @@ kind. Figures of the conversion runs come from the CI run named in the README (1
      - adder_t (the adder's weights at the frozen output, five corners); conv_tt, conv; the fault
        adder_y2_uncrossed, aimed at adder_t
      - met: y2's weight over y1's 2.40 to 2.52 (adder_t); the fault moves the ratio negative and
-       adder_weights fails; the model test (a y2 step raises s): not built, no model
+       adder_weights fails; the model's test that a y2 step raises s passes
+       (tests/test_model_loop.py, make unit)
    * - R2
      - loop benches need an operating point and Tian's probe at the OTA outputs
      - int1_loop, int2_loop: 10 MOhm bench-only paths, operating point printed
@@ -37,8 +38,10 @@ kind. Figures of the conversion runs come from the CI run named in the README (1
      - met: headroom 0.533 V worst (ss_cold) over every instant of cycles 51 to 250, 0.659 V at tt (conv, loop, CI run of 17d6db9); the model histograms: not built
    * - R5
      - the ideal-loop noise test needs the real quantizer gain
-     - the model's ideal-loop test
-     - not built: no model
+     - the model's ideal-loop test (tests/test_model_loop.py, make unit)
+     - met: at -20 dBFS the in-band quantization noise is within 3 dB of the NTF integral with the
+       quantizer gain and error variance measured in the same run, and a doubled noise fails the
+       test
    * - R6
      - booster set points must not follow the supply
      - ota1_dc at five corners, drain levels printed
@@ -50,8 +53,8 @@ kind. Figures of the conversion runs come from the CI run named in the README (1
        ota1; 72.8 to 85.5 degrees on the schematic); int1_step 3.6 and 3.2 ppm left at 460 ns at tt and ss_cold and 131 ppm at ff_hot (extracted int1, CI run of 17d6db9; 4.5 to 27.3 ppm before bootsw's capacitor grew): at ff_hot the step is over by 0.5 us and the rest is a drift of the held phase, 31 ppm/us (hold_drift_ppm_us), whose source is not found
    * - R8
      - windowed means and agreement
-     - conv windows from cycle 51; agreement needs the model
-     - windows as planned; agreement not built (no model)
+     - conv windows from cycle 51; the agreement post of conv and conv_tt (model/agree.py)
+     - windows as planned; agreement: see R18
    * - R9
      - c2 = 1/5 for the swing
      - conv y2_swing_v
@@ -105,6 +108,49 @@ kind. Figures of the conversion runs come from the CI run named in the README (1
      - int1 brings otap/outp and otan/outn to pins; int1_loop instantiates int1
      - met: the stability row on the extracted int1, 79.98 degrees worst (ff_cold, common mode),
        83.1 to 84.5 degrees differential
+   * - R18
+     - agreement reads each conversion's own run
+     - the agreement post of conv (every corner) and conv_tt (tt): model/agree.py reads y1, y2
+       and the input at the window's start from the run (benches/agree_state.inc) and its
+       decision record, makes the model's block runs at the corner on the run's own netlist, and
+       runs the model over the window from the run's first decision
+     - @R18@
+   * - R19
+     - the adder's Ca2 switches draw their turn-off charge from y2
+     - adder_t (y2_hold_step_pct, weight_ratio); the model bench's int2 block run (leak2) at
+       every corner
+     - @R19@
+   * - R20
+     - the time-step guide's windows from the measured edges; a solver check at ss_cold
+     - clkgen_t at five corners; tools/decision_steps.py; a 100-cycle conversion at ss_cold at
+       the benches' and at fine settings
+     - @R20@
+   * - R21
+     - the held-phase benches hold each Cb at the loop's voltage
+     - a Cb probe (benches/cb_probe.inc, cb_hold.inc: clkgen and the four switch kinds clocked as
+       in the loop, a 2.96 us transient at reltol 1e-4) ahead of int1_loop, int1_noise, ota1_boost
+       and az_loop, whose keepers then hold each Cb at its measured voltage through 1 MOhm; the
+       model's int1_noise block run is int1_noise as it stands
+     - Cb holds 1.419 V (ss_cold) to 1.673 V (ff_cold) (cb_hold_v, int1_loop, extracted int1,
+       single runs at the five corners); the stability row moved by at most 0.55 degrees, 80.84
+       degrees worst (ff_cold, common mode); int1_boot_drive now reads the drive the loop's
+       switches have, 0.806 (ff_hot) to 0.876 VDD (ss_cold), and misses its 0.9 VDD at every
+       corner (pending); int2_loop still holds its Cb at VDD (open)
+   * - R22
+     - the booster margins over every 0 dB crossing
+     - ota1_boost at every corner, int1 held in phase 2 with the Cb probe, the worst margin over
+       every crossing of each booster loop, and the gain margin
+     - each booster loop crosses 0 dB once, at 1.5 to 3.0 MHz; 59.69 (ff_cold, PMOS booster) to
+       65.69 degrees, gain margin 5.69 dB or more (single runs at the five corners, extracted
+       int1); the 60-degree target is missed at ff_cold (59.92 and 59.69 degrees, stretch rows;
+       pending); the earlier bench, ota1 alone read at the last crossing, gave 89.7 to 103.9
+   * - R23
+     - the auto-zero loop's stability
+     - az_loop at every corner (int1 extracted, held in phase 1, Tian's probe at each output), the
+       row az_stability (50 degrees, the architecture's limit)
+     - met: 73.70 degrees worst at 29.2 MHz (ss_cold, differential), 73.7 to 80.4 degrees at the
+       five corners (single runs, extracted int1), as the review's deck read (73.3 to 74.9
+       degrees at 29 to 30 MHz at ss_cold)
    * - case 1
      - the bias source's parallel resistance
      - bias_current (ota1_dc, five corners)

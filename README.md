@@ -121,12 +121,19 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
   int2sw, int2, adder, addnet, comp, and the top, metermodulator). Leaf blocks hold devices; int1,
   int2, addnet and the top hold instances. Ports and phases: `doc/interfaces.md`.
 - `benches/`: plain ngspice decks, each printing `name = number` for its figures.
-- `signoff/`: the configuration, the locked copy of the limits, and the open items.
-- `tests/faults/`: deliberate-bug patches that signoff applies to a copy of the project.
-- `layout/`: the drawing scripts (klayout.db, every device placed and wired by hand): draw.py
-  (ota1, bootsw and the dispatch), int1sw.py, int1.py; plot_layout.py draws the pictures.
+- `model/`: the loop model (numpy and scipy): `loop.py` (one update a cycle, each non-ideality a
+  term), `blocks.py` (the block runs that give its parameters at a corner, and their decks in
+  `model/decks/`), `spectrum.py` (DR and SNDR), `bench.py` (the bench `model`) and `agree.py`
+  (the conversion benches' agreement post).
+- `signoff/`: the configurations, the locked copies of the limits, and the open items.
+- `tests/`: the tests of the project's own code (`make unit`); `tests/cases/`, their small
+  inputs, written by the project; `tests/faults/`, deliberate-bug patches that signoff applies to
+  a copy of the project.
+- `layout/`: the drawing scripts (klayout.db, every device placed and wired by hand):
+  `primitives.py` (layers, devices, vias, the Cell), `ota1.py`, `bootsw.py`, `int1sw.py`,
+  `int1.py`, and `draw.py`, the script that draws them; `plot_layout.py` draws the pictures.
 - `tools/`: the project's own measurement code (decision records, the time-step guide's
   generator, the plots' scripts), tested by `make unit`.
 - `doc/`: the datasheet (`doc/datasheet.md`), the design notes (`doc/notes.md`: failures met,
-  causes, fixes), the review table (`doc/design_review.rst`), the interfaces
-  (`doc/interfaces.md`) and the plots.
+  causes, fixes, and the history of earlier runs), the review table (`doc/design_review.rst`),
+  the interfaces (`doc/interfaces.md`) and the plots.

@@ -110,6 +110,28 @@ name the bench and corner that gave them, and say schematic or extracted.
   adds whatever the dominant pole has already turned there. Fix: the phase is counted from the
   multiple of 360 degrees nearest to the phase at 10 Hz, and a figure is printed only where T at
   10 Hz has a positive real part (negative feedback).
+- **The held-phase benches drove the bootstrapped switches at VDD** (design review, R21).
+  int1_loop's keepers held every Cb at VDD: boot_drive_min 0.99986 VDD at tt and 0.93174 at
+  ff_hot (extracted int1). In the loop Cb shares its charge with the gate at turn-on and leaks
+  through phase 2. Fix: a Cb probe (benches/cb_probe.inc, cb_hold.inc) runs a 2.96 us transient
+  first in each held-phase deck, and the keepers hold its voltages: cb_hold_v 1.419 V at ss_cold
+  to 1.673 V at ff_cold. boot_drive_min is then 0.806 to 0.876 VDD (int1_boot_drive missed at
+  every corner, pending), and int1_loop's margins moved by at most 0.55 degrees.
+- **10 MOhm keepers held Cb 94 mV low at ff_hot** (int1_loop, ff_hot, extracted:
+  boot_drive_cb_min 0.941). Cause: about 9 nA leaks from Cb, across 10 MOhm three times the
+  31 mV droop the probe sees over a whole phase, which the probe's figure already includes. Fix:
+  1 MOhm keepers (0.9936); their corner with Cb, about 1 MHz, stays below the loops' crossings.
+- **The Cb probe moved by up to 0.04 V at the default tolerance** (ff_hot: 1.558 to 1.634 V for
+  the reference switch, between cycles and between decks). Cause: the charge sharing at turn-on,
+  stepped at reltol 1e-3. Fix: the probe's transient alone runs at reltol 1e-4; the decks then
+  agree within 2 mV, and within 2 mV of a run with steps of at most 1 ns.
+- **Booster margins were read on a lone ota1 at the last crossing** (R22): 89.7 to 103.9 degrees.
+  Held in int1 (ota1_boost, five corners, extracted), T crosses 1 once, at 1.5 to 3.0 MHz, with
+  59.69 to 65.69 degrees and at least 5.69 dB of gain margin. Open: ff_cold is under the
+  60-degree target (59.92 NMOS, 59.69 PMOS booster).
+- **A run's deck rerun by hand needs its .spiceinit.** Rerunning a signoff run.sp without the
+  run's spice/.spiceinit (which sets ngbehavior=hsa) gave cb_sw 1.42 V instead of 1.66 V at
+  ff_hot: copy that .spiceinit beside the deck.
 
 ## The first integrator in the running modulator
 
@@ -294,6 +316,22 @@ name the bench and corner that gave them, and say schematic or extracted.
   of 17d6db9 conv took 2090 to 2791 s and conv_tt 3105 s, against 1557 to 2438 s and 2296 s in
   that of ad72a4b (both with the drawn cells, runs side by side), and the whole CI 3203 s against
   2523 s. conv_tt's 52 minutes are within 14% of its 60-minute time-out.
+- **Simulation speed and CI time in the CI run of 17d6db9** (moved here from the README). The
+  transistor loop (the drawn cells extracted) ran at about 0.12 cycles a second at tt with the
+  CI's runs side by side (conv: 251 cycles in 2090 s), against the architecture's target of 5.
+  By corner a 251-cycle conv run took 2090 s (tt) to 2791 s (ff_cold), and conv_tt 3105 s. The
+  whole CI (`.ci/run` on a clean clone, 8 cores) took 3203 s, 53 minutes, over the 30-minute aim;
+  conv_tt ran 52 minutes and conv at ff_cold 47 against the 20-minute aim for any bench.
+- **The solver check as the README gave it for the CI run of 17d6db9** (moved here). With the
+  drawn cells (commit ba7deca) the benches' settings decided 4 of 300 against the sign of the
+  adder's output s outside +/-2 mV, all with |s| under 5 mV, and the fine settings 0 of 300
+  (2247 s against 6474 s). Those runs had another fault of the solver's: the SR latch changed
+  state within a 1 to 2.5 ns step at the start of phase 2, in 6 of 300 cycles of conv_tt. With the
+  guide's third window over that edge, the CI run of 17d6db9 decided 0 of 300 against s in conv_tt,
+  0 of 200 in conv at tt, ss_cold, ss_hot and ff_cold and 1 of 200 at ff_hot (s = -3.26 mV), with
+  no latch upset at any corner. conv_tt's mean error was 0.0137 FS in the CI run of ad72a4b, whose
+  latched bit changed state at the start of phase 2 in 6 of 300 cycles, and 0.00005 FS in that of
+  17d6db9.
 
 ## The first integrator's noise (design review, finding R16)
 
@@ -428,3 +466,57 @@ name the bench and corner that gave them, and say schematic or extracted.
   and 2.5 fF; halves within 1.2 fF).
 - **Import cycle between the drawing script and int1sw's module.** Fix: the dispatch imports the
   module only when it draws int1sw.
+- **The drawing scripts imported each other in a circle** (draw.py, int1.py and int1sw.py). Fix:
+  the drawing primitives (layers, devices, vias, Cell) in layout/primitives.py, ota1 and bootsw
+  in their own modules, and draw.py the script that draws them; the four GDS compare equal
+  before and after.
+
+## The model of the loop (model/; design review, findings R5, R8, R18, R19)
+
+- **The ideal loop picked decisions by rounding.** On a rational DC input (+0.3 FS) the exact loop
+  lands on s = 0 in 5,050 of 101,000 cycles, where float rounding left |s| of 1e-13 to 1.4e-8 V
+  and chose the sign: y1 swung 0.280 V and y2 0.080 V. Fix: |s| under 1 uV on y1's scale decides
+  +1 (model/loop.py, TIE; several hundred times under the adder's kT/C and the comparator's
+  offset); the ideal loop then swings 0.300 V and 0.076 V, the design review's figures, and its
+  DR is 104.0 dB and SNDR 98.1 dB (tests/test_model_loop.py).
+- **The kit's MIM subcircuit ignores MF.** sky130_fd_pr__cap_mim_m3_1 takes w, l and mult, and
+  mult enters only its mismatch term; an instance with MF=5 is one unit in ngspice (an .ac of a
+  10 x 10 um MIM at tt: MF=5 drew the current of one unit, m=5 five times it). Every cell writes
+  MF=1 and places one instance a unit, so no circuit was wrong; the model's capacitor reader
+  multiplies by ngspice's m only, and the slip is the circuit fault int2sw_ci2_as_mf5.
+- **y2 lost 3.9% of itself a cycle** (the model bench's int2_tran block run at tt, Ci2 0.5 pF,
+  addnet with l2 on Xl2y's in side; 6.2% with y2 on the in side, as committed), and the model's
+  dynamic range was 84.8 dB at tt against 86 dB. Cause, read from the same deck every 2 ns
+  about the end of phase 1: as p1 and p1a fall together, y2 and x2 float on Ci2 and both drop
+  about 0.1 V within 2 ns; the drop is about 5.5% of (y2's level + 0.88 V) on each half, so the
+  halves differ by 5.5% of y2: the bootstrapped gates of Xop and Xl2y, which swing by the level
+  plus VDD, kick the floating pair, and x2's reset at p2 keeps the difference. It behaves as a
+  fixed 20 fF reset each cycle: doubling Cs2 and Ci2 halved it (2.1% a cycle). The model without
+  this leak reads 89.6 dB at tt. Attempts, each a model bench run: 1, l2 on Xl2y's in side
+  (R19): 6.2% to 3.9% a cycle at tt, but adder_weights fell under 2 at ss_cold and the change
+  was taken back (see R19 below); 2, Cs2 and Ci2 doubled (0.2 and 1 pF): tt 88.51 dB, ss_hot
+  88.12 dB, ff_hot 85.39 dB (leak 3.2%); 3, three times (0.3 and 1.5 pF, int2sw's 0.3 pF unit,
+  y2 on Xl2y's in side): tt 87.88 dB, ff_hot 87.13 dB (leak 2.2% at both). INT2's loop at tt
+  after the change: 85.3 degrees (int2_loop, schematic).
+- **What limits the model's dynamic range.** At ff_hot after the change (model bench, one term
+  turned off at a time, the same seed): ota1's noise (an estimate from .noise) costs 3.5 dB, y2's
+  leak 2.5 dB and y1's 1.3 dB; without any noise the loop reads 90.4 dB, and the ideal loop 104.0.
+- **A post has no header file.** signoff sets SIGNOFF_HEADER for a deck's post, but in the run's
+  folder the file it names is not written: the header is in the deck (run.sp), ahead of
+  `.include cells.spice`. The agreement post takes those lines of its own run's deck.
+- **The conversion's netlist holds no ota1.** int1 is extracted flat, so the post's ota1_dc block
+  run found no ota1 subcircuit (ngspice: unknown subckt). Fix: conv and conv_tt place one ota1
+  with every port on ground, so that signoff gives their runs the extracted ota1 as the model
+  bench has it; it draws no current and takes no part in the conversion.
+- **conv_tt's power counted the bench's own inverters and netted sunk power.** The kit inverters
+  that drive clk and load bs ran from vdd, and vcm's and the references' powers were summed with
+  their signs. Fix: the two inverters on vddb, a source of the bench's own, and each source's
+  average power counted by its magnitude; power_vdd_uw, power_refs_uw and power_vcm_uw printed.
+- **INT1's steps at ss_cold fell short when the input switch carried 0.33 V a side.** The model's
+  int1_tran block run (no DAC: the input alone makes the steps) with steps of -2/3 V differential
+  (0.83 FS, vcm +/-0.33 V on the input pins) read 64% of c1 u on those steps at ss_cold, against
+  97% on its +1/3 V steps and 98.7% on both at tt (extracted int1); the fit's residual was 8.9 mV
+  and the model's loop, fed a held y1 that grew 0.085% a cycle, read 4 dB. Fix: the block run's
+  input stays within +/-1/3 V differential (0.42 FS), inside the range of the model's -6 dBFS
+  tone, and a fit with more than 1 mV of residual fails the run. Open: INT1's sampling of inputs
+  past about 0.5 FS at ss_cold is not characterized (the conversions run at +0.3 and -0.5 FS).
