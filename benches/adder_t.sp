@@ -4,7 +4,8 @@ adder_t: the adder's weights at its frozen output, with its own switches and the
 * bootstrapped switches (addnet, the top's own cell, where y2's crossing is made) and the
 * comparator on its nodes, in a bench-only parent (dpath) whose instance is xdut. y1 and y2 are
 * the integrators' held outputs: a bench source through 500 Ohm and the integrator's own output
-* switch (bootsw, on p2 for y1, on p1 for y2) onto Ci1 = 4 pF or Ci2 = 0.5 pF (MIM, to vcm).
+* switch (bootsw, on p2 for y1, on p1 for y2) onto Ci1 = 6 pF (the design's, cells/int1sw.spice)
+* or Ci2 = 1.5 pF (the design's, cells/int2sw.spice; MIM, to vcm).
 * clk rises, and phase 1 starts, at 0.1 us + k us; pc rises about 10 ns later: decision k. The
 * adder's output s = v(sp) - v(sn) is read 1 ns before pc rises, frozen (s floats since p1a
 * fell, its plates on y1 and vcm through p2h).
@@ -17,8 +18,19 @@ adder_t: the adder's weights at its frozen output, with its own switches and the
 *     while p1a is high; each level stands for two decisions, so that y2 at the second one's
 *     time is still the level that Ca2 took).
 * y1 is read at its node at the same instant as s (Ca1 is still on it); y2 where Ca2 leaves it,
-* as p1a falls through 90% of VDD at the end of the phase 1 before the decision (y2's held node
-* moves by about 1.5% after that, in phase 2, through its own switch's opening: tt run).
+* as p1a falls through 90% of VDD at the end of the phase 1 before the decision.
+* y2_hold_step_pct: how far y2's held node moves from that instant (p1a through 90%) to the end of
+* phase 2 (5 ns before the bench's clock source starts its fall, before p1 closes y2's switch
+* again), as a share of y2's step: 100 ((y2 moved at 8) - (y2 moved at 10)) / (y2 at 8 - y2 at 10),
+* differential (decisions 8 and 10: their y2 sources stand still from p1a's fall to the decision;
+* before 9 and 11 the sources step, in phase 2, and couple through y2's open switch). y2 floats on
+* Ci2 then; p1 (y2's own switch, as INT2's Xop) and p1a (Ca2's switch) open together, and a
+* bootsw draws charge from its in side at turn-off: a negative share is a leak of the second
+* integrator (design review, finding R19). Read with y2 on the in side of Ca2's switches (addnet
+* as it is): -5.1% at tt, -16.7% at ss_cold; with l2 on their in side: -2.5% at tt, -6.5% at
+* ss_cold, but y2's weight then fell to 0.54 at ss_cold (s's reset still closed as the switches
+* drew their charge from l2). Drawn cells extracted; these with Ci2 0.5 pF, before Ci2 grew to
+* 1.5 pF.
 * Figures: weight_y1 = (s5 - s6)/(y1 at 5 - y1 at 6) and weight_y2 = (s9 - s11)/(y2 at 9 -
 * y2 at 11), the weights a1 and a2 of s = a1 y1 + a2 y2 (by the architecture Ca1/(Ca1 + Ca2 +
 * Cpar), about 0.28, and Ca2/(Ca1 + Ca2 + Cpar), about 0.70); weight_ratio = weight_y2 /
@@ -52,24 +64,27 @@ XL12 p2h vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
 XL13 p2hb vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
 * pc's other loads (wiring), with comp's own input on top: about 30 fF in all
 XL11 pc vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1
-* y1: 500 Ohm, the first integrator's output switch (p2), Ci1 4 pF to vcm and its 200 fF
+* y1: 500 Ohm, the first integrator's output switch (p2), Ci1 6 pF to vcm (the design's Ci1,
+* cells/int1sw.spice; (54.62 + 0.15)^2 um^2 at 2 fF/um^2 = 6.0 pF) and its bottom plate's 300 fF
+* (5%, as Ci2's 75 fF)
 Ry1p y1sp o1p 500
 Ry1n y1sn o1n 500
 Xo1p o1p y1p p2 p2b vdd vss bootsw
 Xo1n o1n y1n p2 p2b vdd vss bootsw
-XCi1p vcm y1p sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
-XCi1n vcm y1n sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
-Ci1pb y1p vss 200f
-Ci1nb y1n vss 200f
-* y2: 500 Ohm, the second integrator's output switch (p1), Ci2 0.5 pF to vcm and its 25 fF
+XCi1p vcm y1p sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1
+XCi1n vcm y1n sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1
+Ci1pb y1p vss 300f
+Ci1nb y1n vss 300f
+* y2: 500 Ohm, the second integrator's output switch (p1), Ci2 1.5 pF to vcm (the design's,
+* cells/int2sw.spice; (27.24 + 0.15)^2 um^2 at 2 fF/um^2) and its 75 fF
 Ry2p y2sp o2p 500
 Ry2n y2sn o2n 500
 Xo2p o2p y2p p1 p1b vdd vss bootsw
 Xo2n o2n y2n p1 p1b vdd vss bootsw
-XCi2p vcm y2p sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCi2n vcm y2n sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-Ci2pb y2p vss 25f
-Ci2nb y2n vss 25f
+XCi2p vcm y2p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+XCi2n vcm y2n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+Ci2pb y2p vss 75f
+Ci2nb y2n vss 75f
 * the adder with its switches, and the comparator (its supply on vddc, through the ammeter)
 Xadd y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss addnet
 Xcomp sp sn pc d db vddc vss comp
@@ -104,6 +119,7 @@ let y2d = v(xdut.y2p) - v(xdut.y2n)
 let sk = unitvec(13)
 let y1k = unitvec(13)
 let y2k = unitvec(13)
+let y2e = unitvec(13)
 let k = 4
 while k < 13
   let t0 = 0.1e-6 + k*1e-6 - 20e-9
@@ -114,6 +130,11 @@ while k < 13
   let t1 = tpc - 0.6e-6
   meas tran tfa when v(xdut.p1a)=$&vh fall=1 td=$&t1 > /dev/null
   meas tran y2v find y2d at=$&tfa > /dev/null
+  let te = 0.1e-6 + k*1e-6 - 5e-9
+  * a failed measure keeps its old value: start from a mark that no node reaches
+  let y2w = 1e9
+  meas tran y2w find y2d at=$&te > /dev/null
+  let y2e[k] = y2w
   let sk[k] = sv
   let y1k[k] = y1v
   let y2k[k] = y2v
@@ -125,10 +146,16 @@ let weight_y2 = (sk[9] - sk[11])/(y2k[9] - y2k[11])
 let weight_ratio = weight_y2/weight_y1
 let s_y2_step_mv = (sk[9] - s0)*1e3
 let adder_offset_mv = s0*1e3
+let y2_hold_step_pct = 100*((y2e[8] - y2k[8]) - (y2e[10] - y2k[10]))/(y2k[8] - y2k[10])
 echo "weight_y1 = $&weight_y1"
 echo "weight_y2 = $&weight_y2"
 echo "weight_ratio = $&weight_ratio"
 echo "s_y2_step_mv = $&s_y2_step_mv"
 echo "adder_offset_mv = $&adder_offset_mv"
+if (y2e[8] < 1e8) and (y2e[10] < 1e8)
+  echo "y2_hold_step_pct = $&y2_hold_step_pct"
+else
+  echo "adder_t: y2's held node not read at the end of phase 2: y2_hold_step_pct not printed"
+end
 .endc
 .end

@@ -20,6 +20,12 @@ clkgen_t: clock phases of clkgen at its loads, non-overlap, delays, edges and po
 * from p2h falling through 10% to p1a rising through 10%, and p1a_before_p2h_ns from p1a falling
 * through 10% at the end of phase 1 to p2h rising through 10% (non-overlap with p1a, both
 * edges); p2h_in_p2_ns, how long p2h has been at 90% when p2 falls through VDD/2.
+* Edge times (the conversion benches' time-step guide, tools/decision_steps.py, is timed from
+* them): t_SIG_EDGE10_ns and t_SIG_EDGE90_ns, when SIG crosses 10% and 90% of VDD on its rising
+* (rise) or falling (fall) edge in cycle 3, in ns after the pulse source starts to fall (3.1 us),
+* as the conversion benches time their cycles from their ckn source's fall: pc's rise (the
+* decision) and fall (the comparator's reset), p1a's rise (the adder's reset), and p2's, p2h's
+* and p2d's rise (the start of phase 2). A measure that fails leaves its mark at -3100 ns.
 
 Vdd vdd 0 {vdd}
 Vmeas vdd vddc 0
@@ -193,6 +199,26 @@ foreach sig p1 p1d p1a p2 p2d p2h
     let skew_max_ns = x
   end
 end
+* --- edge times in cycle 3, after the source starts to fall at 3.1 us (10% and 90% of VDD)
+let t3 = 3.1e-6
+foreach sig pc p1a p2 p2h p2d
+  let w1 = 0
+  let w2 = 0
+  meas tran w1 when v($sig)=$&vl rise=1 td=$&t3 > /dev/null
+  meas tran w2 when v($sig)=$&vh rise=1 td=$&t3 > /dev/null
+  let x1 = (w1 - t3)*1e9
+  let x2 = (w2 - t3)*1e9
+  echo "t_{$sig}_rise10_ns = $&x1"
+  echo "t_{$sig}_rise90_ns = $&x2"
+end
+let w1 = 0
+let w2 = 0
+meas tran w1 when v(pc)=$&vh fall=1 td=$&t3 > /dev/null
+meas tran w2 when v(pc)=$&vl fall=1 td=$&t3 > /dev/null
+let x1 = (w1 - t3)*1e9
+let x2 = (w2 - t3)*1e9
+echo "t_pc_fall90_ns = $&x1"
+echo "t_pc_fall10_ns = $&x2"
 * --- power over cycles 2 and 3 (2 us): all of clkgen's supply, and the loads' share
 meas tran iavg avg i(Vmeas) from=2.05u to=4.05u > /dev/null
 let clkgen_power_uw = iavg*vs*1e6

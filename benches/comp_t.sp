@@ -6,7 +6,8 @@ comp_t: the comparator on the adder network: decision time, sign at +/-1 mV, kic
 * clk rises, and phase 1 starts, at 0.1 us + k us; pc rises about 10 ns later: decision k.
 * y1 and y2 are the integrators' held outputs: a bench source through 500 Ohm and a
 * bootstrapped switch, the integrator's own output switch (on p2 for y1, on p1 for y2), onto the
-* integrator's capacitor (Ci1 = 4 pF, Ci2 = 0.5 pF, MIM, to vcm, with their 5% parasitics).
+* integrator's capacitor (Ci1 = 6 pF and Ci2 = 1.5 pF as the design's, cells/int1sw.spice and
+* cells/int2sw.spice, MIM, to vcm, with their 5% parasitics).
 * So y1 is held on Ci1 through phase 1, while the comparator decides, as in the loop; Ca1 tracks
 * it from p2h's rise until after the decision. vcm comes through 100 Ohm.
 * The adder's node sees u = (Ca1 (y1p - y1n) + Ca2 (y2p - y2n))/(Ca1 + Ca2 + Cpar): y2 is held at
@@ -53,24 +54,26 @@ XL12 p2h vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
 XL13 p2hb vss sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
 * pc's other loads (wiring), with comp's own input on top: about 30 fF in all
 XL11 pc vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1
-* y1: 500 Ohm, the first integrator's output switch (p2), Ci1 4 pF to vcm and its 200 fF
+* y1: 500 Ohm, the first integrator's output switch (p2), Ci1 6 pF to vcm ((54.62 + 0.15)^2 um^2
+* at 2 fF/um^2) and its bottom plate's 300 fF (5%)
 Ry1p y1sp o1p 500
 Ry1n y1sn o1n 500
 Xo1p o1p y1p p2 p2b vdd vss bootsw
 Xo1n o1n y1n p2 p2b vdd vss bootsw
-XCi1p vcm y1p sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
-XCi1n vcm y1n sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 MF=1
-Ci1pb y1p vss 200f
-Ci1nb y1n vss 200f
-* y2: 500 Ohm, the second integrator's output switch (p1), Ci2 0.5 pF to vcm and its 25 fF
+XCi1p vcm y1p sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1
+XCi1n vcm y1n sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1
+Ci1pb y1p vss 300f
+Ci1nb y1n vss 300f
+* y2: 500 Ohm, the second integrator's output switch (p1), Ci2 1.5 pF to vcm (the design's,
+* cells/int2sw.spice; (27.24 + 0.15)^2 um^2 at 2 fF/um^2) and its 75 fF
 Ry2p y2sp o2p 500
 Ry2n y2sn o2n 500
 Xo2p o2p y2p p1 p1b vdd vss bootsw
 Xo2n o2n y2n p1 p1b vdd vss bootsw
-XCi2p vcm y2p sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-XCi2n vcm y2n sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 MF=1
-Ci2pb y2p vss 25f
-Ci2nb y2n vss 25f
+XCi2p vcm y2p sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+XCi2n vcm y2n sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 MF=1
+Ci2pb y2p vss 75f
+Ci2nb y2n vss 75f
 * the adder with its switches, and the comparator (its supply on vddc, through the ammeter)
 Xadd y1p y1n y2p y2n vcm sp sn p1a p1ab p2h p2hb vdd vss addnet
 Xcomp sp sn pc d db vddc vss comp

@@ -33,6 +33,16 @@ Xsrp  vcm  sp   gva vss bootpass w=2
 Xsrn  vcm  sn   gva vss bootpass w=2
 Xl1cp vcm  l1p  gva vss bootpass w=2
 Xl1cn vcm  l1n  gva vss bootpass w=2
+* Xl2y's in side is y2, its out side l2. A bootsw draws charge from its in side as it opens, and
+* p1a falls with p1 (INT2's output switch), so the draw lands on y2 as it starts to float on Ci2:
+* y2 keeps 95% of its step at tt and 83% at ss_cold (adder_t, y2_hold_step_pct -5.1 and -16.7,
+* the drawn cells extracted), a leak of the second integrator (design review, finding R19).
+* l2 on the in side, as for Xl1y, was measured and is not used: s's reset (gva) opens about 1 ns
+* after these switches, so the draw then comes from Ca2's plate while s is still held, and y2's
+* weight fell to 0.54 at ss_cold (adder_t weight_ratio 1.90, under its limit of 2). With the
+* order s's reset, then these switches (l2 on their in side), then INT2's output switch (a bench
+* copy of adder_t with ideal delays of 3 and 6 ns), ss_cold read weight_ratio 2.47 and
+* y2_hold_step_pct -1.4: the repair needs that order from clkgen.
 Xl2yp y2n  l2p  p1a p1ab vdd vss bootsw
 Xl2yn y2p  l2n  p1a p1ab vdd vss bootsw
 * phase 2 held through the decision (p2h): Ca1's plate to y1, same side; Ca2's plate to vcm.

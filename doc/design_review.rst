@@ -119,12 +119,28 @@ kind. Figures of the conversion runs come from the CI run named in the README (1
      - the adder's Ca2 switches draw their turn-off charge from y2
      - adder_t (y2_hold_step_pct, weight_ratio); the model bench's int2 block run (leak2) at
        every corner
-     - @R19@
+     - open: l2 on the in side of Xl2yp and Xl2yn took y2's held loss from -5.1% to -2.5% at tt and
+       -16.7% to -6.5% at ss_cold (adder_t, Ci2 0.5 pF, extracted bootsw), but adder_weights fell
+       to 1.90 at ss_cold (limit 2): the switches draw their turn-off charge about 1 ns before s's
+       reset opens, so it came from Ca2's plate while s was held. addnet keeps y2 on the in side;
+       a bench copy with s's reset opening first, Ca2's switches 3 ns later and y2's own switch
+       6 ns later (ideal delays) read 2.47 and -1.4% at ss_cold, an order that clkgen does not
+       give yet. Meanwhile Cs2 and Ci2 are three times their size (1.5 pF), and the model's int2
+       block run reads y2's loss a cycle at every corner (2.2% at tt and ff_hot, 5.9% at ss_cold;
+       the dynamic range at ss_cold is pending)
    * - R20
      - the time-step guide's windows from the measured edges; a solver check at ss_cold
      - clkgen_t at five corners; tools/decision_steps.py; a 100-cycle conversion at ss_cold at
        the benches' and at fine settings
-     - @R20@
+     - met: the windows 10 to 132 ns and 508 to 547 ns hold every edge of clkgen_t at the five
+       corners (pc's rise from 13.39 ns at ff_cold to p1a's rise at 121.2 ns at ss_cold; p2h's
+       rise at 512.94 ns at ff_cold to p2d's at 536.16 ns at ss_hot) with 3 ns before and 10 ns
+       or more after, the decision taken by 31.98 ns at ss_cold; tools/decision_steps.py refuses a
+       window that does not. The 100-cycle check (decisions 51 to 100): at ss_cold the spacings
+       0.5, 1 and 2 ns and the fine setting (reltol 1e-4, 2 ns steps, 0.25 ns) all gave 0 missed,
+       0 latch upsets and 0 of 50 against the sign of s outside +/-2 mV (1,317, 805, 662 and 2,574
+       s, three runs side by side); at ff_hot 0.5 ns gave 0 of 50, 1 ns 9 of 50 and 2 ns 7 of 50
+       with a latch upset, so the guide keeps 0.5 ns
    * - R21
      - the held-phase benches hold each Cb at the loop's voltage
      - a Cb probe (benches/cb_probe.inc, cb_hold.inc: clkgen and the four switch kinds clocked as

@@ -462,8 +462,9 @@ def fit_steps(y, x, fit_from, split=False):
 
 
 # A fit whose rms residual is above this is no fit: the block does not follow the model's
-# equation (the model bench's runs at the five corners fit within 37 uV, but for the int1 steps
-# at ss_cold that the block could not take, which left 8.9 mV).
+# equation (the model bench's runs fit within 0.27 mV, int1's at ss_cold the widest; int1 steps
+# down through a reference switch at mid-rail, which the block could not take at ss_cold, left
+# 8.9 mV).
 FIT_RMS_MAX = 1e-3
 
 

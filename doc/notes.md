@@ -297,6 +297,31 @@ name the bench and corner that gave them, and say schematic or extracted.
   end, after the next decision had replaced it, and one sample read -80 mV. Fix: bs is read a
   quarter cycle before the cycle ends (k - 0.25 us), where it holds the decision integrated.
 
+- **l2 on Xl2y's in side took y2's weight under its limit at ss_cold** (design review, R19;
+  adder_t, extracted bootsw, Ci2 0.5 pF). Swapping Ca2's switches so that their in side is l2
+  made adder_weights 1.90 at ss_cold (weight_y2 0.54). Cause, from saved waveforms: a bootsw
+  draws charge from its in side as it opens, about 1 ns before gva (s's reset) opens; with s
+  still held at vcm that pulled l2 down 0.21 V in common mode and took 31% of its differential,
+  which s then held. Fix: none inside addnet; the committed wiring stays (y2_hold_step_pct -5.1%
+  at tt, -16.7% at ss_cold). A bench copy with the order s's reset, then Ca2's switches (+3 ns),
+  then y2's switch (+6 ns), ideal delays, read 2.47 and -1.4% at ss_cold: the order has to come
+  from clkgen (open).
+- **Step-guide windows from the measured edges** (R20; clkgen_t at the five corners). The first
+  window ended 30 ns after ckn, but pc rises as late as 29.7 ns at ss_cold and the decision takes
+  another 2.24 ns. Fix: windows 10 to 132 ns and 508 to 547 ns from clkgen_t's printed edge times
+  (it now prints them); decision_steps.py refuses a window with less than 3 ns before or 10 ns
+  after an edge.
+- **Wider step-guide spacing failed at ff_hot** (100-cycle copies of conv_tt, decisions 51 to
+  100). At ss_cold 0.5, 1 and 2 ns and the fine setting all decided 0 of 50 against the sign of
+  s (1,317, 805, 662 and 2,574 s, three runs side by side); at ff_hot 1 ns decided 9 of 50
+  against s and 2 ns 7 of 50 with a latch upset, where 0.5 ns decided 0 of 50 (1,104 s).
+  Cause: the StrongARM solved over too long a step. The spacing stays 0.5 ns. missed_decisions
+  and latch_upsets read 0 at 1 ns: only the decision record (tools/decisions.py) showed it.
+- **Runs at different solver settings part from the start-up.** s differs by 0.3 to 35 mV at
+  cycle 4 between settings; the fine run and 0.5 ns parted at cycle 16, where the fine run's s
+  was -0.73 mV. A setting is judged by each run's decisions against its own s, not decision by
+  decision.
+
 ## Speed (design review, finding R11)
 
 - **conv at ff_cold runs about four times as long as at ss_hot.** In 40-cycle runs of the loop
@@ -512,11 +537,17 @@ name the bench and corner that gave them, and say schematic or extracted.
   that drive clk and load bs ran from vdd, and vcm's and the references' powers were summed with
   their signs. Fix: the two inverters on vddb, a source of the bench's own, and each source's
   average power counted by its magnitude; power_vdd_uw, power_refs_uw and power_vcm_uw printed.
-- **INT1's steps at ss_cold fell short when the input switch carried 0.33 V a side.** The model's
-  int1_tran block run (no DAC: the input alone makes the steps) with steps of -2/3 V differential
-  (0.83 FS, vcm +/-0.33 V on the input pins) read 64% of c1 u on those steps at ss_cold, against
-  97% on its +1/3 V steps and 98.7% on both at tt (extracted int1); the fit's residual was 8.9 mV
-  and the model's loop, fed a held y1 that grew 0.085% a cycle, read 4 dB. Fix: the block run's
-  input stays within +/-1/3 V differential (0.42 FS), inside the range of the model's -6 dBFS
-  tone, and a fit with more than 1 mV of residual fails the run. Open: INT1's sampling of inputs
-  past about 0.5 FS at ss_cold is not characterized (the conversions run at +0.3 and -0.5 FS).
+- **INT1's steps down fell short at ss_cold in the model's int1 run.** The block run (no DAC:
+  both references at vcm, d held at 1, the input alone making the steps) read its steps down at
+  64% of c1 u (-2/3 V differential) and 70% (-1/3 V), its steps up at 97%, and 98.7% both ways at
+  tt (extracted int1); the fit's residual was 8.9 mV and the model, fed a held y1 that the fit
+  made grow 0.085% a cycle, read 4 dB. With the references at their own levels and D from the
+  bench, the fit's residual was 0.8 mV and it read a loss of 0.9% a cycle, the regressors nearly
+  in line (D follows y1's sign). Cause, as the runs show it: vrefn reaches its plate through a
+  plain nfet (int1sw's Xrnp, Xrnn), which at vcm has only VDD - vcm of gate drive, 0.81 V at
+  ss_cold; the loop puts vrefn at vcm - 0.4 V (1.2 V of drive). Fix: in the block run d follows
+  the step's sign, so that the nfet only raises its plate to vcm: the steps then read 96.2% up
+  and 97.3% down at ss_cold (fit residual 270 uV) and 98.6% both ways at tt (33 uV); the model
+  takes their common share (3.2% still to come at ss_cold, 1.4% at tt), since up and down here
+  take different reference paths where the loop's steps take both, and a fit with more than
+  1 mV of residual fails the run.
