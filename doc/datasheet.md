@@ -3,8 +3,9 @@
 Second-order, single-bit, discrete-time delta-sigma modulator, SKY130 (sky130A), regular 1.8 V
 devices only. Every figure here is a transistor-level ngspice run through the bench named beside
 it, with the drawn cells (ota1, bootsw, int1sw, int1) from their extracted netlists and every
-other block from its schematic; the results table in the README gives the worst corner of each
-row. Nothing here comes from a model: the Python model is not built yet.
+other block from its schematic, or, where it says so, the loop model (model/) with its
+parameters from block runs at the same corner; the results table in the README gives the worst
+corner of each row.
 
 ## Operating conditions
 
