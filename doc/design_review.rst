@@ -6,7 +6,7 @@ the review of the drawn core (R18 to R23) and the three cases of a second readin
 result. The findings and their fixes stand in the project's design review; the cases are written
 out below the table. "Extracted" means the drawn cells (ota1, bootsw, int1sw, int1) simulated
 from their extracted netlists, every other block from its schematic; the loop runs are of that
-kind. Figures of the conversion runs come from the CI run named in the README (17d6db9).
+kind. Figures of the conversion runs come from the CI run named in the README (7574148) unless a line names another.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,10 @@ kind. Figures of the conversion runs come from the CI run named in the README (1
        and the input at the window's start from the run (benches/agree_state.inc) and its
        decision record, makes the model's block runs at the corner on the run's own netlist, and
        runs the model over the window from the run's first decision
-     - @R18@
+     - met: model_diff 0 at tt, ss_hot, ff_cold and ff_hot and 0.010 FS at ss_cold (conv, 200
+       cycles), 0 (conv_tt, 300 cycles), limit 0.02 FS (CI run of 7574148); each post took 4 to 6
+       minutes and prints the conversion's own run time (3282 to 3882 s for conv, 4744 s for
+       conv_tt, runs side by side)
    * - R19
      - the adder's Ca2 switches draw their turn-off charge from y2
      - adder_t (y2_hold_step_pct, weight_ratio); the model bench's int2 block run (leak2) at

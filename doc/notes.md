@@ -551,3 +551,21 @@ name the bench and corner that gave them, and say schematic or extracted.
   takes their common share (3.2% still to come at ss_cold, 1.4% at tt), since up and down here
   take different reference paths where the loop's steps take both, and a fit with more than
   1 mV of residual fails the run.
+- **The CI run of 7574148 ended SIGNOFF FAIL on its two planted faults**, with every failed row
+  on the open items. adder_y2_uncrossed's patch no longer applied: addnet's comment above the
+  lines it changes had grown (R19). int2sw_ci2_as_mf5 was aimed at dynamic_range, which fails
+  without the fault at ss_cold, so it could catch nothing. Fix: the patch made again against
+  addnet as it stands, and the MF fault aimed at sndr (met at every corner without it; 61.6 dB
+  at tt with it, a model bench run on a patched copy). The same run took 94 minutes: conv_tt
+  4744 s beside the five conv runs (3282 to 3882 s), the model bench 4.6 to 9.3 minutes a corner
+  and the agreement posts 4 to 6 minutes; the benches' summed run time was 640 minutes (open
+  item speed_conv_ff_cold).
+- **The faults check after the fix, on a clean clone of a9a6b26** (`signoff run
+  signoff/metermodulator.toml --only faults`). Each fault's own run failed the row it is aimed
+  at: adder_y2_uncrossed took adder_weights to -2.52 to -2.44 at every corner; under
+  int2sw_ci2_as_mf5 the model read sndr 60.98 to 62.63 dB at three corners (limit 78 dB) and
+  gave no value at two, where int2's steps with c2 = 1 no longer fit the model's equation
+  (residual 1.07 and 1.85 mV, over the 1 mV bound). signoff's verdict on the faults also needs
+  its clean baseline of every row, the conversions included (about 80 minutes); that run was
+  stopped unfinished when the session's time ran out, so the verdict is not in, and no whole CI
+  run of a9a6b26 or later has been made.
