@@ -357,25 +357,34 @@ COMP_RAMP_MV = 6.0          # the ramp spans +/-6 mV (the offset at the corners,
 COMP_RAMP_N = 30            # mismatch, is well inside; 0.41 mV a step)
 
 
+def _pair(pattern, unit, t_first, tramp):
+    """The PWL pair vcm +/- level/2 of a differential input that takes unit * pattern[n] from
+    t_first + n us (pattern[0] from the supply's ramp)."""
+    pts = [(tramp, 0.0)] + [(t_first + n * 1e-6, unit * k) for n, k in enumerate(pattern) if n > 0]
+    return (_pwl(pts, tramp, lambda v: f"vdd/2+({v / 2:.9g})"),
+            _pwl(pts, tramp, lambda v: f"vdd/2-({v / 2:.9g})"))
+
+
+def _reads(name, vector, t_first, n):
+    """meas and print lines that read vector as name_0 ... name_(n-1), at t_first + k us."""
+    out = []
+    for k in range(n):
+        out.append(f"meas tran {name}_{k} find {vector} at={t_first + k * 1e-6:.9g}")
+        out.append(f"print {name}_{k}")
+    return "\n".join(out)
+
+
 def int1_deck(header, netlist):
     tramp = 1e-6
-    pts = [(tramp, 0.0)] + [(0.75e-6 + n * 1e-6, INT1_U * k) for n, k in enumerate(INT1_PATTERN)
-                            if n > 0]
-    vip = _pwl(pts, tramp, lambda u: f"vdd/2+({u / 2:.9g})")
-    vin = _pwl(pts, tramp, lambda u: f"vdd/2-({u / 2:.9g})")
+    vip, vin = _pair(INT1_PATTERN, INT1_U, 0.75e-6, tramp)
     n = len(INT1_PATTERN)
     # d for cycle k (1 + k us to 2 + k us) set at 1.25 + k us, inside its phase 1
     dk = [int1_decision(k) for k in range(n)]
     dpts = [(tramp, dk[0])] + [(1.25e-6 + k * 1e-6, dk[k]) for k in range(1, n)]
     vd = _pwl(dpts, tramp, lambda d: "vdd" if d > 0 else "0")
     vdb = _pwl(dpts, tramp, lambda d: "0" if d > 0 else "vdd")
-    meas = []
-    for k in range(n):
-        t = 1.99e-6 + k * 1e-6
-        meas.append(f"meas tran y1_{k} find y1d at={t:.9g}")
-        meas.append(f"print y1_{k}")
     return _template("int1_tran.sp", header, netlist, VIP=vip, VIN=vin, VD=vd, VDB=vdb,
-                     TSTOP=f"{2.0e-6 + (n - 1) * 1e-6:.9g}", MEAS="\n".join(meas))
+                     TSTOP=f"{2.0e-6 + (n - 1) * 1e-6:.9g}", MEAS=_reads("y1", "y1d", 1.99e-6, n))
 
 
 def int1_decision(k):
@@ -385,18 +394,10 @@ def int1_decision(k):
 
 def int2_deck(header, netlist):
     tramp = 1e-6
-    pts = [(tramp, 0.0)] + [(1.25e-6 + m * 1e-6, INT2_Y * k) for m, k in enumerate(INT2_PATTERN)
-                            if m > 0]
-    vyp = _pwl(pts, tramp, lambda y: f"vdd/2+({y / 2:.9g})")
-    vyn = _pwl(pts, tramp, lambda y: f"vdd/2-({y / 2:.9g})")
+    vyp, vyn = _pair(INT2_PATTERN, INT2_Y, 1.25e-6, tramp)
     n = len(INT2_PATTERN) + 1
-    meas = []
-    for k in range(n):
-        t = 1.49e-6 + k * 1e-6
-        meas.append(f"meas tran y2_{k} find y2d at={t:.9g}")
-        meas.append(f"print y2_{k}")
     return _template("int2_tran.sp", header, netlist, VYP=vyp, VYN=vyn,
-                     TSTOP=f"{1.5e-6 + (n - 1) * 1e-6:.9g}", MEAS="\n".join(meas))
+                     TSTOP=f"{1.5e-6 + (n - 1) * 1e-6:.9g}", MEAS=_reads("y2", "y2d", 1.49e-6, n))
 
 
 def comp_levels():

@@ -1,9 +1,11 @@
 """Tests of model/blocks.py's reading of block runs: logs, fits, capacitors and decks. Parsing
-only: no ngspice. The small logs in tests/cases/blocks/ were written with known answers (the
-int1 and int2 logs from the fitted equation with chosen step, leak and constant)."""
+only: no ngspice. The small logs are written for each run by tests/cases/blocks/make_logs.py,
+with known answers (the int1 and int2 logs from the fitted equation with chosen step, leak and
+constant)."""
 import math
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -13,12 +15,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from model import blocks as B  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 
-CASES = Path(__file__).parent / "cases" / "blocks"
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "blocks"))
+import make_logs  # noqa: E402  (writes the known-answer logs)
+
 DECKS = ["ota1_dc", "ota2_dc", "int1_tran", "int2_tran", "comp_off", "int1_noise"]
 
 
 def logs():
-    return {d: (CASES / f"{d}.log").read_text() for d in DECKS}
+    with tempfile.TemporaryDirectory() as d:
+        make_logs.write(d)
+        return {k: (Path(d) / f"{k}.log").read_text() for k in DECKS}
 
 
 def test_fill_reads_known_answers():
