@@ -462,18 +462,25 @@ def fit_steps(y, x, fit_from, split=False):
     return float(sol[0]), float(sol[1]), float(sol[2]), rms
 
 
-# A fit whose rms residual is above this is no fit: the block does not follow the model's
-# equation (the model bench's runs fit within 0.27 mV, int1's at ss_cold the widest; int1 steps
-# down through a reference switch at mid-rail, which the block could not take at ss_cold, left
-# 8.9 mV).
-FIT_RMS_MAX = 1e-3
+# A fit whose rms residual is above this share of the rms ideal step it fits is no fit: the block
+# does not follow the model's equation. The share, not a fixed voltage: a stage's departure from
+# a linear step grows with its swing, and the check asks whether the equation describes the steps
+# the run made, whatever their size. The model bench's runs fit within 0.4 % (int1's 0.27 mV on
+# 67 mV steps at ss_cold the widest; int2's 59 uV on 46 mV steps); int1 stepping down through a
+# reference switch at mid-rail, which the block could not take at ss_cold, left 8.9 mV, 13 %.
+# (Until the fault int2sw_ci2_as_mf5 this was a fixed 1 mV, which turned away int2 with five
+# times its steps, 1.85 mV on 228 mV, 0.8 %, though the equation held.)
+FIT_RMS_REL = 0.01
 
 
-def _check_fit(deck, name, rms):
-    if not rms <= FIT_RMS_MAX:
+def _check_fit(deck, name, rms, x, fit_from):
+    """x: the ideal steps handed to fit_steps, fit_from: its first fitted cycle."""
+    xs = np.asarray(x, float)[max(1, fit_from):]
+    step = float(np.sqrt(np.mean(xs ** 2))) if len(xs) else 0.0
+    if not (step > 0 and rms <= FIT_RMS_REL * step):
         raise BlockRunError(f"block run {deck}: figure {name}: its steps do not fit the model's "
-                            f"equation (rms residual {rms * 1e3:.2f} mV, at most "
-                            f"{FIT_RMS_MAX * 1e3:.1f} mV)")
+                            f"equation (rms residual {rms * 1e3:.2f} mV on rms steps of "
+                            f"{step * 1e3:.1f} mV, at most {FIT_RMS_REL * 100:g} % of them)")
 
 
 def comp_offset_from(deck, vs, d, vmid):
@@ -615,7 +622,7 @@ def fill(p, logs, vdd):
     c1 = 0.5 * (p.c1p + p.c1n)
     x1 = [c1 * INT1_U * k for k in INT1_PATTERN]
     g1, lk1, k1, r1 = fit_steps(y1, x1, INT1_FIT_FROM)
-    _check_fit("int1_tran", "y1", r1)
+    _check_fit("int1_tran", "y1", r1, x1, INT1_FIT_FROM)
     # the steps up and down apart, printed only: in this run they take different reference
     # paths (d follows the step's sign, both references at vcm; model/decks/int1_tran.sp), where
     # the loop's steps of either sign take both, so the model takes the common share
@@ -637,7 +644,7 @@ def fill(p, logs, vdd):
     c2 = 0.5 * (p.c2p + p.c2n)
     x2 = [0.0] + [c2 * INT2_Y * k for k in INT2_PATTERN]
     g2s, lk2, k2, r2 = fit_steps(y2, x2, INT2_FIT_FROM + 1)
-    _check_fit("int2_tran", "y2", r2)
+    _check_fit("int2_tran", "y2", r2, x2, INT2_FIT_FROM + 1)
     p.leak2 = 1.0 - (1.0 - lk2) / (1.0 - 1.0 / p.gain2)
     src["leak2"] = (f"int2_tran block run (model/decks/int2_tran.sp, y1 from the bench, 15 "
                     f"cycles): held y2 loses {lk2:.3g} a cycle, less ota2's 1/A ({1 / p.gain2:.3g});"

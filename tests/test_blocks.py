@@ -214,6 +214,17 @@ def test_steps_that_do_not_fit_fail():
         B.fill(LoopParams(), lg, 1.8)
 
 
+def test_fit_limit_scales_with_the_steps():
+    # the same 1.85 mV residual: within 1 % of int2's steps five times their size (the fault
+    # int2sw_ci2_as_mf5 at ss_cold), not within 1 % of the designed steps
+    x2 = [0.0] + [0.25 * k for k in B.INT2_PATTERN]
+    B._check_fit("int2_tran", "y2", 1.85e-3, x2, B.INT2_FIT_FROM + 1)
+    with pytest.raises(B.BlockRunError, match="int2_tran.*do not fit"):
+        B._check_fit("int2_tran", "y2", 1.85e-3, [0.2 * v for v in x2], B.INT2_FIT_FROM + 1)
+    with pytest.raises(B.BlockRunError, match="do not fit"):
+        B._check_fit("int2_tran", "y2", 0.0, [0.0] * len(x2), B.INT2_FIT_FROM + 1)
+
+
 def test_fit_steps_split_recovers_up_and_down_gains():
     # steps up at 0.97 and down at 0.70 of the ideal (as int1 at ss_cold), a loss of 1e-3
     x = [0.0, 0.0] + [0.08] * 3 + [0.0] * 3 + [-0.08] * 6 + [0.0] * 2

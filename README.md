@@ -128,13 +128,13 @@ in `signoff/metermodulator.limits.toml`, `signoff/ota1.limits.toml` and `signoff
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 `signoff/pending`, each with its reason and best figure; nothing on that list is signed off.
 
-The last CI run, of commit 7574148, ended SIGNOFF FAIL for metermodulator on its two planted
-faults alone: the patch adder_y2_uncrossed no longer applied to addnet, and int2sw_ci2_as_mf5 was
-aimed at a row that fails without it (dynamic_range at ss_cold). Both are set up again in the
-commit after it (the patch made against addnet as it stands, the fault aimed at sndr). On a
-clean clone of that commit each fault's own run failed its row (design notes, The model of the
-loop), but signoff's faults verdict, which also needs its clean baseline of every row, did not
-finish, and no whole CI run of it has been made: only SIGNOFF PASS is signed off.
+The last CI run on record, of commit 92ccf48 (99 minutes), ended SIGNOFF FAIL for
+metermodulator on one planted fault alone: under int2sw_ci2_as_mf5 the model bench gave no value
+at ss_cold and ss_hot, since its check that int2's steps follow its equation was a fixed 1 mV
+that turned away steps five times the designed ones. The check is now a share of the steps
+(design notes, The model of the loop); model bench runs on a copy with the fault then read sndr
+61.58 dB at ss_cold and 60.93 dB at ss_hot (limit 78 dB), and the design's model run at ss_cold did not move.
+Only SIGNOFF PASS is signed off.
 
 ## Layout of the project
 

@@ -549,8 +549,8 @@ name the bench and corner that gave them, and say schematic or extracted.
   the step's sign, so that the nfet only raises its plate to vcm: the steps then read 96.2% up
   and 97.3% down at ss_cold (fit residual 270 uV) and 98.6% both ways at tt (33 uV); the model
   takes their common share (3.2% still to come at ss_cold, 1.4% at tt), since up and down here
-  take different reference paths where the loop's steps take both, and a fit with more than
-  1 mV of residual fails the run.
+  take different reference paths where the loop's steps take both, and a fit whose rms residual
+  is more than 1 % of the rms step it fits fails the run.
 - **The CI run of 7574148 ended SIGNOFF FAIL on its two planted faults**, with every failed row
   on the open items. adder_y2_uncrossed's patch no longer applied: addnet's comment above the
   lines it changes had grown (R19). int2sw_ci2_as_mf5 was aimed at dynamic_range, which fails
@@ -569,3 +569,15 @@ name the bench and corner that gave them, and say schematic or extracted.
   its clean baseline of every row, the conversions included (about 80 minutes); that run was
   stopped unfinished when the session's time ran out, so the verdict is not in, and no whole CI
   run of a9a6b26 or later has been made.
+- **The CI run of 92ccf48 (99 minutes) ended SIGNOFF FAIL on the fault int2sw_ci2_as_mf5
+  alone**; adder_y2_uncrossed was caught. Under the MF fault the model bench gave no value at
+  ss_cold and ss_hot, so sndr went from pass to no value there, not to fail. Cause: the model's
+  check that int2's steps follow its equation was a fixed 1 mV of rms residual, sized on the
+  designed steps (46 mV rms); with c2 = 1 the steps are five times that (228 mV rms) and the
+  residual 1.85 mV, 0.8 % of them, so the equation held but the check turned the run away. Fix:
+  the bound is now 1 % of the rms ideal step the fit describes, for int1 and int2 alike (0.67 mV
+  on int1's steps and 0.46 mV on int2's, both under the old 1 mV; the design's runs fit within
+  0.4 %, the mid-rail reference-switch failure left 13 %). Model bench runs after the fix
+  (`signoff sim ... model`, schematic): the design at ss_cold unchanged (dr_db 83.21, sndr_db
+  81.85); a copy with the fault's patch at ss_cold sndr 61.58 dB, at ss_hot 60.93 dB (limit
+  78 dB), with fit residuals 1.85 and 1.07 mV on 228 mV steps.
