@@ -38,8 +38,10 @@ modulator (drawn cells extracted, the rest schematic), *schematic* where the blo
 and ss_hot (1.62 V, -40 and 125 C), ff_cold and ff_hot (1.98 V). The figures come from the CI
 run of commit 7574148 (`.ci/run` on a clean clone, 8 cores, 94 minutes; SIGNOFF PASS for bootsw,
 int1, int1sw and ota1, and for metermodulator every failed row on the open items but its two
-planted faults, which failed as set up and are set up again since: see Sign-off); the history of earlier runs
-is in the design notes (`doc/notes.md`).
+planted faults, which failed as set up and are set up again since). The CI run of commit 2378948
+(clean clone, 8 cores, 85 minutes; see Sign-off) gave the same worst figure for every row in these
+tables, compared row by row with its report. The history of earlier runs is in the design notes
+(`doc/notes.md`).
 
 | row (specification) | limit | worst figure | at | bench, view | status |
 |---|---|---|---|---|---|
@@ -105,7 +107,9 @@ The loop's run time: in the CI run of 7574148 a 251-cycle conv run took 3282 to 
 conv_tt (351 cycles) 4744 s, all six started together beside the other benches; the model bench
 took 4.6 to 9.3 minutes a corner and each agreement post 4 to 6 minutes. The whole CI took 94
 minutes, over its 80-minute limit, and the benches' summed run time 640 minutes: both are on the
-open items (speed_conv_ff_cold).
+open items (speed_conv_ff_cold). In the CI run of 2378948 the five conv runs took 2929 to 3769 s,
+conv_tt 4251 s, and the whole CI 85 minutes; the benches' summed run time, read from the file
+times of their run folders, was about 520 minutes.
 
 ## Commands
 
@@ -128,12 +132,11 @@ in `signoff/metermodulator.limits.toml`, `signoff/ota1.limits.toml` and `signoff
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 `signoff/pending`, each with its reason and best figure; nothing on that list is signed off.
 
-The last CI run on record, of commit 92ccf48 (99 minutes), ended SIGNOFF FAIL for
-metermodulator on one planted fault alone: under int2sw_ci2_as_mf5 the model bench gave no value
-at ss_cold and ss_hot, since its check that int2's steps follow its equation was a fixed 1 mV
-that turned away steps five times the designed ones. The check is now a share of the steps
-(design notes, The model of the loop); model bench runs on a copy with the fault then read sndr
-61.58 dB at ss_cold and 60.93 dB at ss_hot (limit 78 dB), and the design's model run at ss_cold did not move.
+The last CI run on record, of commit 2378948 on a clean clone of 8 cores (85 minutes), ended
+SIGNOFF PASS for ota1, bootsw, int1 and int1sw and SIGNOFF OPEN for metermodulator: every row
+that failed there is on the open items (dynamic_range at ss_cold, 83.21 dB; int1_boot_drive;
+boot_stress_edges and bootdrv_stress_edges; the decimator's five rows, not built), and both
+planted faults were caught. The earlier runs are in the design notes (The model of the loop).
 Only SIGNOFF PASS is signed off.
 
 ## Layout of the project

@@ -581,3 +581,10 @@ name the bench and corner that gave them, and say schematic or extracted.
   (`signoff sim ... model`, schematic): the design at ss_cold unchanged (dr_db 83.21, sndr_db
   81.85); a copy with the fault's patch at ss_cold sndr 61.58 dB, at ss_hot 60.93 dB (limit
   78 dB), with fit residuals 1.85 and 1.07 mV on 228 mV steps.
+- **The CI run of 2378948 (`.ci/run` on a clean clone, 8 cores, empty HOME) exited 0 after 85
+  minutes**: SIGNOFF PASS for ota1, bootsw, int1 and int1sw, SIGNOFF OPEN for metermodulator
+  (37 of 46 rows passed, every failed row on the open items; both planted faults caught, each
+  taking its row from pass to fail). The worst figures are those of the CI run of 7574148 row
+  for row. conv took 2929 to 3769 s a corner and conv_tt 4251 s, all six side by side; the
+  benches' summed run time, read from the file times of their run folders, was about 520
+  minutes. Both run times stay over their limits (open item speed_conv_ff_cold).
