@@ -444,8 +444,9 @@ def comp_deck(header, netlist):
 def fit_steps(y, x, fit_from, split=False):
     """Fit the steps of an integrator's output read once a cycle to
         y[n] - y[n-1] = g x[n] - leak y[n-1] + k      (n >= fit_from, n >= 1)
-    x[n]: the ideal step of cycle n (c times its input). Returns (g, leak, k, rms residual); with
-    split, g is (g_up, g_down), one gain for x[n] > 0 and one for x[n] < 0."""
+    x[n]: the ideal step of cycle n (c times its input). Returns (g, leak, k, rms residual, rms
+    ideal step), both rms over the fitted cycles; with split, g is (g_up, g_down), one gain for
+    x[n] > 0 and one for x[n] < 0."""
     y = np.asarray(y, float)
     x = np.asarray(x, float)
     idx = [n for n in range(max(1, fit_from), len(y))]
@@ -457,26 +458,21 @@ def fit_steps(y, x, fit_from, split=False):
     sol, *_ = np.linalg.lstsq(a, b, rcond=None)
     res = b - a @ sol
     rms = float(np.sqrt(np.mean(res ** 2)))
+    step = float(np.sqrt(np.mean(x[idx] ** 2)))
     if split:
-        return (float(sol[0]), float(sol[1])), float(sol[2]), float(sol[3]), rms
-    return float(sol[0]), float(sol[1]), float(sol[2]), rms
+        return (float(sol[0]), float(sol[1])), float(sol[2]), float(sol[3]), rms, step
+    return float(sol[0]), float(sol[1]), float(sol[2]), rms, step
 
 
 # A fit whose rms residual is above this share of the rms ideal step it fits is no fit: the block
-# does not follow the model's equation. The share, not a fixed voltage: a stage's departure from
-# a linear step grows with its swing, and the check asks whether the equation describes the steps
-# the run made, whatever their size. The model bench's runs fit within 0.4 % (int1's 0.27 mV on
-# 67 mV steps at ss_cold the widest; int2's 59 uV on 46 mV steps); int1 stepping down through a
-# reference switch at mid-rail, which the block could not take at ss_cold, left 8.9 mV, 13 %.
-# (Until the fault int2sw_ci2_as_mf5 this was a fixed 1 mV, which turned away int2 with five
-# times its steps, 1.85 mV on 228 mV, 0.8 %, though the equation held.)
+# does not follow the model's equation. A share, not a fixed voltage: a stage's departure from a
+# linear step grows with its swing. The model bench's runs in the CI run of 2378948 fit within
+# 0.4 % (int1's 270 uV at ss_cold the widest, int2's 43 uV at ss_hot); int1 stepping down through
+# a reference switch at mid-rail, which the block could not take at ss_cold, left 8.9 mV, 13 %.
 FIT_RMS_REL = 0.01
 
 
-def _check_fit(deck, name, rms, x, fit_from):
-    """x: the ideal steps handed to fit_steps, fit_from: its first fitted cycle."""
-    xs = np.asarray(x, float)[max(1, fit_from):]
-    step = float(np.sqrt(np.mean(xs ** 2))) if len(xs) else 0.0
+def _check_fit(deck, name, rms, step):
     if not (step > 0 and rms <= FIT_RMS_REL * step):
         raise BlockRunError(f"block run {deck}: figure {name}: its steps do not fit the model's "
                             f"equation (rms residual {rms * 1e3:.2f} mV on rms steps of "
@@ -621,12 +617,12 @@ def fill(p, logs, vdd):
     y1 = [figure(logs["int1_tran"], "int1_tran", f"y1_{k}") for k in range(n1)]
     c1 = 0.5 * (p.c1p + p.c1n)
     x1 = [c1 * INT1_U * k for k in INT1_PATTERN]
-    g1, lk1, k1, r1 = fit_steps(y1, x1, INT1_FIT_FROM)
-    _check_fit("int1_tran", "y1", r1, x1, INT1_FIT_FROM)
+    g1, lk1, k1, r1, s1 = fit_steps(y1, x1, INT1_FIT_FROM)
+    _check_fit("int1_tran", "y1", r1, s1)
     # the steps up and down apart, printed only: in this run they take different reference
     # paths (d follows the step's sign, both references at vcm; model/decks/int1_tran.sp), where
     # the loop's steps of either sign take both, so the model takes the common share
-    (g1u, g1d), _, _, _ = fit_steps(y1, x1, INT1_FIT_FROM, split=True)
+    (g1u, g1d), _, _, _, _ = fit_steps(y1, x1, INT1_FIT_FROM, split=True)
     # the loop model's integrate() already takes the finite gain's pole shift (1/A) and gain error
     # (1 + c)/A from gain1: leak1 and settle1 are what the run shows beyond them (A at vcm)
     a1g = _gain_at(p.gain1_v, p.gain1, vdd / 2)
@@ -635,7 +631,8 @@ def fill(p, logs, vdd):
     src["settle1"] = (
         f"int1_tran block run (model/decks/int1_tran.sp, no DAC, {n1} cycles): step {g1:.6f} of "
         f"c1 u (up {g1u:.6f}, down {g1d:.6f}, not used apart), less ota1's gain error at vcm; "
-        f"fit residual {r1 * 1e6:.1f} uV, constant step {k1 * 1e6:.1f} uV a cycle")
+        f"fit residual {r1 * 1e6:.1f} uV ({100 * r1 / s1:.2f} % of its rms step), constant step "
+        f"{k1 * 1e6:.1f} uV a cycle")
     src["leak1"] = (f"int1_tran block run: held y1 loses {lk1:.3g} a cycle, less ota1's 1/A at "
                     f"vcm ({1 / a1g:.3g})")
     # int2
@@ -643,13 +640,14 @@ def fill(p, logs, vdd):
     y2 = [figure(logs["int2_tran"], "int2_tran", f"y2_{k}") for k in range(n2)]
     c2 = 0.5 * (p.c2p + p.c2n)
     x2 = [0.0] + [c2 * INT2_Y * k for k in INT2_PATTERN]
-    g2s, lk2, k2, r2 = fit_steps(y2, x2, INT2_FIT_FROM + 1)
-    _check_fit("int2_tran", "y2", r2, x2, INT2_FIT_FROM + 1)
+    g2s, lk2, k2, r2, s2 = fit_steps(y2, x2, INT2_FIT_FROM + 1)
+    _check_fit("int2_tran", "y2", r2, s2)
     p.leak2 = 1.0 - (1.0 - lk2) / (1.0 - 1.0 / p.gain2)
     src["leak2"] = (f"int2_tran block run (model/decks/int2_tran.sp, y1 from the bench, 15 "
                     f"cycles): held y2 loses {lk2:.3g} a cycle, less ota2's 1/A ({1 / p.gain2:.3g});"
-                    f" step {g2s:.5f} of c2 y1, fit residual {r2 * 1e6:.1f} uV, constant step "
-                    f"{k2 * 1e6:.1f} uV a cycle")
+                    f" step {g2s:.5f} of c2 y1, fit residual {r2 * 1e6:.1f} uV "
+                    f"({100 * r2 / s2:.2f} % of its rms step), constant step {k2 * 1e6:.1f} uV a "
+                    f"cycle")
 
     # comparator
     us = comp_levels()

@@ -91,7 +91,7 @@ def test_fit_steps_recovers_known_terms():
     y = [0.0]
     for n in range(1, 20):
         y.append(y[-1] + 0.998 * x[n] - 3e-4 * y[-1] + 2e-6)
-    g, leak, k, rms = B.fit_steps(y, x, 1)
+    g, leak, k, rms, _ = B.fit_steps(y, x, 1)
     assert (g, leak, k) == pytest.approx((0.998, 3e-4, 2e-6), rel=1e-6, abs=1e-12)
     assert rms < 1e-12
 
@@ -215,14 +215,23 @@ def test_steps_that_do_not_fit_fail():
 
 
 def test_fit_limit_scales_with_the_steps():
-    # the same 1.85 mV residual: within 1 % of int2's steps five times their size (the fault
-    # int2sw_ci2_as_mf5 at ss_cold), not within 1 % of the designed steps
-    x2 = [0.0] + [0.25 * k for k in B.INT2_PATTERN]
-    B._check_fit("int2_tran", "y2", 1.85e-3, x2, B.INT2_FIT_FROM + 1)
+    # int2's steps (c2 = 0.2, about 46 mV rms) with the same 0.9 mV of alternating error on every
+    # reading (a residual of about 1.8 mV): within 1 % of steps five times the designed ones (as
+    # under the fault int2sw_ci2_as_mf5), not within 1 % of the designed ones; and a run with no
+    # steps at all fits nothing
+    def run(scale):
+        x = [0.0] + [scale * 0.2 * B.INT2_Y * k for k in B.INT2_PATTERN]
+        y = [0.0]
+        for n in range(1, len(x)):
+            y.append(y[-1] + x[n] - 0.02 * y[-1])
+        y = [v + 0.9e-3 * (-1) ** n for n, v in enumerate(y)]
+        _, _, _, rms, step = B.fit_steps(y, x, B.INT2_FIT_FROM + 1)
+        return rms, step
+    B._check_fit("int2_tran", "y2", *run(5.0))
     with pytest.raises(B.BlockRunError, match="int2_tran.*do not fit"):
-        B._check_fit("int2_tran", "y2", 1.85e-3, [0.2 * v for v in x2], B.INT2_FIT_FROM + 1)
+        B._check_fit("int2_tran", "y2", *run(1.0))
     with pytest.raises(B.BlockRunError, match="do not fit"):
-        B._check_fit("int2_tran", "y2", 0.0, [0.0] * len(x2), B.INT2_FIT_FROM + 1)
+        B._check_fit("int2_tran", "y2", *run(0.0))
 
 
 def test_fit_steps_split_recovers_up_and_down_gains():
@@ -232,6 +241,6 @@ def test_fit_steps_split_recovers_up_and_down_gains():
     for n in range(1, len(x)):
         g = 0.97 if x[n] > 0 else 0.70
         y.append(y[-1] + g * x[n] - 1e-3 * y[-1] + 1e-6)
-    (gu, gd), leak, k, rms = B.fit_steps(y, x, 2, split=True)
+    (gu, gd), leak, k, rms, _ = B.fit_steps(y, x, 2, split=True)
     assert (gu, gd, leak, k) == pytest.approx((0.97, 0.70, 1e-3, 1e-6), rel=1e-6, abs=1e-12)
     assert rms < 1e-12
