@@ -38,10 +38,10 @@ modulator (drawn cells extracted, the rest schematic), *schematic* where the blo
 and ss_hot (1.62 V, -40 and 125 C), ff_cold and ff_hot (1.98 V). The figures come from the CI
 run of commit 7574148 (`.ci/run` on a clean clone, 8 cores, 94 minutes; SIGNOFF PASS for bootsw,
 int1, int1sw and ota1, and for metermodulator every failed row on the open items but its two
-planted faults, which failed as set up and are set up again since). The CI run of commit 2378948
-(clean clone, 8 cores, 85 minutes; see Sign-off) gave the same worst figure for every row in these
-tables, compared row by row with its report. The history of earlier runs is in the design notes
-(`doc/notes.md`).
+planted faults, which failed as set up and are set up again since). The CI runs of commits
+2378948 and 6af36f9 (clean clone, 8 cores, 85 and 96 minutes; see Sign-off) gave the same worst
+figure for every row in these tables, compared row by row with their reports. The history of
+earlier runs is in the design notes (`doc/notes.md`).
 
 | row (specification) | limit | worst figure | at | bench, view | status |
 |---|---|---|---|---|---|
@@ -109,7 +109,10 @@ took 4.6 to 9.3 minutes a corner and each agreement post 4 to 6 minutes. The who
 minutes, over its 80-minute limit, and the benches' summed run time 640 minutes: both are on the
 open items (speed_conv_ff_cold). In the CI run of 2378948 the five conv runs took 2929 to 3769 s,
 conv_tt 4251 s, and the whole CI 85 minutes; the benches' summed run time, read from the file
-times of their run folders, was about 520 minutes.
+times of their run folders, was about 520 minutes. In the CI run of 6af36f9 conv took 3007 to
+4131 s (ff_cold the longest), conv_tt 4657 s, and the whole CI 96 minutes; the benches' summed
+run time was about 560 minutes (the conversions' own printed run times, 364 minutes, and the
+other benches' run-folder file times).
 
 ## Commands
 
@@ -132,7 +135,7 @@ in `signoff/metermodulator.limits.toml`, `signoff/ota1.limits.toml` and `signoff
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 `signoff/pending`, each with its reason and best figure; nothing on that list is signed off.
 
-The last CI run on record, of commit 2378948 on a clean clone of 8 cores (85 minutes), ended
+The last CI run on record, of commit 6af36f9 on a clean clone of 8 cores (96 minutes), ended
 SIGNOFF PASS for ota1, bootsw, int1 and int1sw and SIGNOFF OPEN for metermodulator: every row
 that failed there is on the open items (dynamic_range at ss_cold, 83.21 dB; int1_boot_drive;
 boot_stress_edges and bootdrv_stress_edges; the decimator's five rows, not built), and both

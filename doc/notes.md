@@ -588,3 +588,17 @@ name the bench and corner that gave them, and say schematic or extracted.
   for row. conv took 2929 to 3769 s a corner and conv_tt 4251 s, all six side by side; the
   benches' summed run time, read from the file times of their run folders, was about 520
   minutes. Both run times stay over their limits (open item speed_conv_ff_cold).
+- **The fit's window in one place.** The check that a block's steps follow the model's
+  equation took its rms step from its own slice of the ideal steps, a second copy of the window
+  that fit_steps fits. Fix: fit_steps returns the rms ideal step over the cycles it fits, and the
+  check and the printed source lines (now with the residual as a share of that step) use it. Model
+  bench at ss_cold after the change (`signoff sim ... model --corner ss_cold`, schematic): dr_db
+  83.21, sndr_db 81.85, as before; int1's residual 270.1 uV, 0.40 % of its rms step.
+- **The CI run of 6af36f9 (`.ci/run` on a clean clone, 8 cores, empty HOME) exited 0 after 96
+  minutes**: SIGNOFF PASS for ota1, bootsw, int1 and int1sw, SIGNOFF OPEN for metermodulator
+  (37 of 46 rows passed, every failed row on the open items; both planted faults caught). Every
+  figure in its report equals that of the CI run of 2378948. conv took 3007 to 4131 s a corner
+  (ff_cold the longest) and conv_tt 4657 s, all six side by side; the benches' summed run time
+  was about 560 minutes (the conversions' printed run times, 364 minutes, and the other benches'
+  run-folder file times). The last four CI runs (7574148, 92ccf48, 2378948, 6af36f9) took 85
+  to 99 minutes; both run times stay over their limits (open item speed_conv_ff_cold).
