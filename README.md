@@ -36,12 +36,10 @@ schematic. "View" says which: *extracted* where the figure's block is drawn, *lo
 modulator (drawn cells extracted, the rest schematic), *schematic* where the block is not drawn,
 *model* for the loop model. "Worst" is the worst of the corners run: tt (1.8 V, 27 C), ss_cold
 and ss_hot (1.62 V, -40 and 125 C), ff_cold and ff_hot (1.98 V). The figures come from the CI
-run of commit 7574148 (`.ci/run` on a clean clone, 8 cores, 94 minutes; SIGNOFF PASS for bootsw,
-int1, int1sw and ota1, and for metermodulator every failed row on the open items but its two
-planted faults, which failed as set up and are set up again since). The CI runs of commits
-2378948 and 6af36f9 (clean clone, 8 cores, 85 and 96 minutes; see Sign-off) gave the same worst
-figure for every row in these tables, compared row by row with their reports. The history of
-earlier runs is in the design notes (`doc/notes.md`).
+run of commit 6af36f9 (`.ci/run` on a clean clone, 8 cores, 96 minutes; SIGNOFF PASS for bootsw,
+int1, int1sw and ota1, SIGNOFF OPEN for metermodulator with every failed row on the open items
+and both planted faults caught); the history of earlier runs is in the design notes
+(`doc/notes.md`).
 
 | row (specification) | limit | worst figure | at | bench, view | status |
 |---|---|---|---|---|---|
@@ -103,16 +101,13 @@ The project's own rows and figures shown but not locked:
 | comp_delay: 1 mV decision | at most 20 ns | 2.30 ns | ss_cold | comp_t, schematic |
 | ota2_gain (shown): vcm +/- 0.4 V | none | 76.3 dB | | ota2_dc, schematic |
 
-The loop's run time: in the CI run of 7574148 a 251-cycle conv run took 3282 to 3882 s and
-conv_tt (351 cycles) 4744 s, all six started together beside the other benches; the model bench
-took 4.6 to 9.3 minutes a corner and each agreement post 4 to 6 minutes. The whole CI took 94
-minutes, over its 80-minute limit, and the benches' summed run time 640 minutes: both are on the
-open items (speed_conv_ff_cold). In the CI run of 2378948 the five conv runs took 2929 to 3769 s,
-conv_tt 4251 s, and the whole CI 85 minutes; the benches' summed run time, read from the file
-times of their run folders, was about 520 minutes. In the CI run of 6af36f9 conv took 3007 to
-4131 s (ff_cold the longest), conv_tt 4657 s, and the whole CI 96 minutes; the benches' summed
-run time was about 560 minutes (the conversions' own printed run times, 364 minutes, and the
-other benches' run-folder file times).
+The loop's run time, in the CI run of 6af36f9: a 251-cycle conv run took 3007 to 4131 s (ff_cold
+the longest) and conv_tt (351 cycles) 4657 s, as printed by each run, all six started together
+beside the other benches; the model bench took 5.0 to 6.8 minutes a corner and each agreement
+post 4.8 to 7.7 minutes (run-folder file times). The whole CI took 96 minutes, over its 80-minute
+limit, and the benches' summed run time, read from the file times of their run folders, about
+600 minutes, over the 200 a 2-core machine allows: both are on the open items
+(speed_conv_ff_cold).
 
 ## Commands
 

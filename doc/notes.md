@@ -598,7 +598,11 @@ name the bench and corner that gave them, and say schematic or extracted.
   minutes**: SIGNOFF PASS for ota1, bootsw, int1 and int1sw, SIGNOFF OPEN for metermodulator
   (37 of 46 rows passed, every failed row on the open items; both planted faults caught). Every
   figure in its report equals that of the CI run of 2378948. conv took 3007 to 4131 s a corner
-  (ff_cold the longest) and conv_tt 4657 s, all six side by side; the benches' summed run time
-  was about 560 minutes (the conversions' printed run times, 364 minutes, and the other benches'
-  run-folder file times). The last four CI runs (7574148, 92ccf48, 2378948, 6af36f9) took 85
-  to 99 minutes; both run times stay over their limits (open item speed_conv_ff_cold).
+  (ff_cold the longest) and conv_tt 4657 s, all six side by side; the model bench 5.0 to 6.8
+  minutes a corner and each agreement post 4.8 to 7.7 minutes. The benches' summed run time,
+  read from the file times of each run folder (first file to last, the conversions' posts
+  included), was about 600 minutes (conv 320, conv_tt 83, comp_t 60, offset_t 60, model 30).
+  The last four CI runs (7574148, 92ccf48, 2378948, 6af36f9) took 85 to 99 minutes; both run
+  times stay over their limits (open item speed_conv_ff_cold). The README now names this run
+  alone, its figures checked row by row against this run's reports; the runs before it are
+  here.
