@@ -130,11 +130,15 @@ in `signoff/metermodulator.limits.toml`, `signoff/ota1.limits.toml` and `signoff
 signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 `signoff/pending`, each with its reason and best figure; nothing on that list is signed off.
 
-The last CI run on record, of commit 6af36f9 on a clean clone of 8 cores (96 minutes), ended
-SIGNOFF PASS for ota1, bootsw, int1 and int1sw and SIGNOFF OPEN for metermodulator: every row
-that failed there is on the open items (dynamic_range at ss_cold, 83.21 dB; int1_boot_drive;
-boot_stress_edges and bootdrv_stress_edges; the decimator's five rows, not built), and both
-planted faults were caught. The earlier runs are in the design notes (The model of the loop).
+The last CI run on record, of commit c2692d9 on a clean clone of 8 cores (109 minutes), failed
+(exit 2): SIGNOFF PASS for ota1, bootsw, int1 and int1sw, but SIGNOFF FAIL for metermodulator,
+as conv_tt at tt and conv at ff_cold ran past their 90-minute time-out, so that the rows they
+give had no value there; every bench of that run took 20 to 50 % longer than in the run of
+6af36f9, the code the same. The CI run before it, of 6af36f9 (96 minutes), ended SIGNOFF OPEN
+for metermodulator: every row that failed there is on the open items (dynamic_range at ss_cold,
+83.21 dB; int1_boot_drive; boot_stress_edges and bootdrv_stress_edges; the decimator's five
+rows, not built), and both planted faults were caught. The conversions' run time is on the open
+items (speed_conv_ff_cold). The earlier runs are in the design notes (The model of the loop).
 Only SIGNOFF PASS is signed off.
 
 ## Layout of the project

@@ -606,3 +606,18 @@ name the bench and corner that gave them, and say schematic or extracted.
   times stay over their limits (open item speed_conv_ff_cold). The README now names this run
   alone, its figures checked row by row against this run's reports; the runs before it are
   here.
+- **The CI run of c2692d9 (`.ci/run` on a clean clone, 8 cores, empty HOME) failed, exit 2, after
+  109 minutes.** What failed: conv_tt (tt) and conv at ff_cold had not finished after their
+  90-minute time-out, so conversion_tt, conversion, integrator_swing, agreement, agreement_tt,
+  power, the decision counts and y1_cm and y2_cm had no value there (SIGNOFF FAIL for
+  metermodulator; the four drawn cells' configurations passed, and both planted faults were
+  caught). The commits since 6af36f9 change documents only, and every bench ran slower than in
+  that run: conv 4612 to 5059 s at the other four corners (3007 to 3397 s there), the model
+  bench 40.6 minutes summed over its corners (30.0), offset_t 80.2 (60.3), by run-folder file
+  times. Cause: the conversions have no margin against their time-out (conv_tt took 78 of its
+  90 minutes in the green run), so a slower machine fails them. Part of the load is the
+  project's own: the model bench and the conversions' agreement posts each start up to three
+  ngspice runs at once (model/blocks.py, MAX_PARALLEL), which signoff's count of cores does not
+  see, beside the six conversions and the comparator's and the offset's samples. Fix: not made;
+  the conversions' speed is the open item speed_conv_ff_cold, and until it is met a CI run can
+  time out on a slow machine.
