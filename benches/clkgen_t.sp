@@ -23,9 +23,9 @@ clkgen_t: clock phases of clkgen at its loads, non-overlap, delays, edges and po
 * Edge times (the conversion benches' time-step guide, tools/decision_steps.py, is timed from
 * them): t_SIG_EDGE10_ns and t_SIG_EDGE90_ns, when SIG crosses 10% and 90% of VDD on its rising
 * (rise) or falling (fall) edge in cycle 3, in ns after the pulse source starts to fall (3.1 us),
-* as the conversion benches time their cycles from their ckn source's fall: pc's rise (the
-* decision) and fall (the comparator's reset), p1a's rise (the adder's reset), and p2's, p2h's
-* and p2d's rise (the start of phase 2). A measure that fails leaves its mark at -3100 ns.
+* as the conversion benches time their cycles from their ckn source's fall: the first rise and
+* the first fall of each phase, pc, p1, p1d, p1a, p2, p2h and p2d, after that instant. A measure
+* that fails leaves its mark at -3100 ns.
 
 Vdd vdd 0 {vdd}
 Vmeas vdd vddc 0
@@ -199,9 +199,11 @@ foreach sig p1 p1d p1a p2 p2d p2h
     let skew_max_ns = x
   end
 end
-* --- edge times in cycle 3, after the source starts to fall at 3.1 us (10% and 90% of VDD)
+* --- edge times in cycle 3, after the source starts to fall at 3.1 us (10% and 90% of VDD): each
+* phase's first rise and first fall after it (a rising edge as 10% then 90%, a falling one as 90%
+* then 10%)
 let t3 = 3.1e-6
-foreach sig pc p1a p2 p2h p2d
+foreach sig pc p1 p1d p1a p2 p2h p2d
   let w1 = 0
   let w2 = 0
   meas tran w1 when v($sig)=$&vl rise=1 td=$&t3 > /dev/null
@@ -210,15 +212,15 @@ foreach sig pc p1a p2 p2h p2d
   let x2 = (w2 - t3)*1e9
   echo "t_{$sig}_rise10_ns = $&x1"
   echo "t_{$sig}_rise90_ns = $&x2"
+  let w1 = 0
+  let w2 = 0
+  meas tran w1 when v($sig)=$&vh fall=1 td=$&t3 > /dev/null
+  meas tran w2 when v($sig)=$&vl fall=1 td=$&t3 > /dev/null
+  let x1 = (w1 - t3)*1e9
+  let x2 = (w2 - t3)*1e9
+  echo "t_{$sig}_fall90_ns = $&x1"
+  echo "t_{$sig}_fall10_ns = $&x2"
 end
-let w1 = 0
-let w2 = 0
-meas tran w1 when v(pc)=$&vh fall=1 td=$&t3 > /dev/null
-meas tran w2 when v(pc)=$&vl fall=1 td=$&t3 > /dev/null
-let x1 = (w1 - t3)*1e9
-let x2 = (w2 - t3)*1e9
-echo "t_pc_fall90_ns = $&x1"
-echo "t_pc_fall10_ns = $&x2"
 * --- power over cycles 2 and 3 (2 us): all of clkgen's supply, and the loads' share
 meas tran iavg avg i(Vmeas) from=2.05u to=4.05u > /dev/null
 let clkgen_power_uw = iavg*vs*1e6

@@ -13,7 +13,9 @@
 * - The clock's driver and bs's load run from vddb, a supply of the bench's own (not counted in
 *   the modulator's power).
 * - The time-step guide (decision_steps.inc): breakpoints every 0.5 ns where the comparator decides
-*   and resets and where the adder resets, so that no solver step crosses those edges (design review, finding R13).
+*   and resets and where the adder resets, so that no solver step crosses those edges (design review, finding R13),
+*   and at every other edge of the phases, in windows that follow the corner's supply (the edges of
+*   clkgen_t at the corners of that supply).
 .include ../cells/int1.spice
 .include ../cells/int2.spice
 .include ../cells/addnet.spice
