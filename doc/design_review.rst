@@ -143,7 +143,13 @@ kind. Figures of the conversion runs come from the CI run named in the README (7
        0.5, 1 and 2 ns and the fine setting (reltol 1e-4, 2 ns steps, 0.25 ns) all gave 0 missed,
        0 latch upsets and 0 of 50 against the sign of s outside +/-2 mV (1,317, 805, 662 and 2,574
        s, three runs side by side); at ff_hot 0.5 ns gave 0 of 50, 1 ns 9 of 50 and 2 ns 7 of 50
-       with a latch upset, so the guide keeps 0.5 ns
+       with a latch upset, so the guide keeps 0.5 ns. Since then the windows follow the corner's
+       supply and hold every phase edge clkgen_t prints (the first rise and fall of pc, p1, p1d,
+       p1a, p2, p2h and p2d): -2 to 35, 63 to 89 and 498 to 535 ns at 1.8 V, -2 to 31, 41 to 66
+       and 498 to 531 ns at 1.98 V, -2 to 132 and 498 to 547 ns at 1.62 V; conv at tt, ff_cold
+       and ff_hot and conv_tt at tt, single runs: 0 missed, 0 latch upsets, 0 decisions against
+       s, about 1.5 times fewer time points than the first guide (design notes, Speed); in the
+       CI run of 26a81d4 conv at ss_hot decided 2 of 200 against s (|s| 2.6 and 3.8 mV), open
    * - R21
      - the held-phase benches hold each Cb at the loop's voltage
      - a Cb probe (benches/cb_probe.inc, cb_hold.inc: clkgen and the four switch kinds clocked as

@@ -42,7 +42,9 @@ Any other supply takes ALL_WINDOWS, which hold every corner's edges. At 1.62 V t
 hold only the listed edges, -2 to 47, 83 to 132 and 498 to 547 ns, left 3 of 200 decisions
 against the sign of s outside +/-2 mV in conv at ss_hot (|s| 2.6 to 4.9 mV; 0 at ss_cold), where
 the first guide, with no gap from 10 to 132 ns, had left none in the CI run of c2692d9; the cause
-is not found, so at 1.62 V the first window runs on through that gap, as ALL_WINDOWS does.
+is not found, so at 1.62 V the first window runs on through that gap, as ALL_WINDOWS does. With
+it, conv at ss_hot still decided 2 of 200 against s (|s| 2.6 and 3.8 mV; CI run of 26a81d4): the
+gap was not the cause either, and the cause stays open.
 Windows a cycle: 100 ns at 1.8 V and 91 ns at 1.98 V, against 183 ns at 1.62 V and for
 ALL_WINDOWS (161 ns in the first guide); the time points a cycle go about as 240 plus 4.2 for
 each breakpoint (the runs below at ss_cold).

@@ -341,6 +341,47 @@ name the bench and corner that gave them, and say schematic or extracted.
   of 17d6db9 conv took 2090 to 2791 s and conv_tt 3105 s, against 1557 to 2438 s and 2296 s in
   that of ad72a4b (both with the drawn cells, runs side by side), and the whole CI 3203 s against
   2523 s. conv_tt's 52 minutes are within 14% of its 60-minute time-out.
+- **The time-step guide by the corner's supply** (R20's lever; tools/decision_steps.py). The
+  first guide held every corner's edges at once (10 to 132 and 508 to 547 ns of each cycle), and
+  its breakpoints made most of conv's 1,548 to 1,600 time points a cycle. The guide now picks its
+  windows by the supply the corner's header sets (.param vdd: 1.62 V slow, 1.8 V typical, 1.98 V
+  fast), and each supply's windows must hold the edges of the corners at that supply (check()).
+  Failures on the way, each in a run of conv or a test deck:
+  - An ngspice `.if (vdd ...)` around three sources left the kit's parameters undefined (rrdl,
+    cp1f and more; "Cannot compute substitute", the run void). A flat PULSE source with its delay
+    a parameter lost its breakpoints after the first period in a test run. Fix: one PWL source a
+    supply, each time point written {off + t}, with off = 0 at the run's supply and 1 s at every
+    other, which puts those corners past the run's end; a test runs the guide in ngspice at each
+    supply and reads the time points.
+  - Windows round only the edges the first guide listed (pc's rise and fall, p1a's rise, the
+    rises of p2, p2h and p2d; 62 ns a cycle at 1.8 V, 95 at 1.62 V, 66 at 1.98 V; conv at five
+    corners and conv_tt, six at once, nothing else on the machine): 0 missed, 0 latch upsets,
+    2.1 times fewer time points at tt (186,995 against 398,959), but y1's common mode at ss_cold
+    moved from -22 to -40 mV (mean of the 200 readings; the largest 61.4 mV, over the 50 mV row),
+    and conv at ss_hot decided 4 of 200 against the sign of s outside +/-2 mV. Cause of the first:
+    p2d's fall (11.5 to 12.6 ns at ss_cold), where INT2's y1 sampling switch opens and Ci1's
+    common mode steps (y1's common-mode note under the INT2 heading below), had left the window; the first guide held it
+    by chance at the slow corners only. Fix: clkgen_t prints the first rise and fall of every
+    phase, and the guide holds all of them (p2 falls 1.2 to 2.9 ns into the cycle, so the first
+    window starts at -2 ns, at the end of the period before).
+  - With every edge held (-2 to 47, 83 to 132 and 498 to 547 ns at 1.62 V): y1's common mode at
+    ss_cold back to -17 mV (largest 22.1 mV), but conv at ss_hot still decided 3 of 200 against s
+    (|s| 2.6 to 4.9 mV) where the first guide had decided none in the CI run of c2692d9. Cause not
+    found (the gap from 47 to 83 ns holds no phase edge). Tried: at 1.62 V the first window runs
+    on from -2 to 132 ns, as the windows for any other supply do. In the CI run of 26a81d4 conv at
+    ss_hot still decided 2 of 200 against s (|s| 2.6 and 3.8 mV), so the gap was not the cause;
+    open (pending list). The wider window stays, as it holds at least what the first guide held.
+  Result (the same six runs, every edge held, 1.62 V before its last change): 0 missed, 0 latch
+  upsets and 0 decisions against s at tt, ss_cold, ff_cold and ff_hot and in conv_tt (0 of 300);
+  time points a cycle 1,046 at tt (262,423 rows) and 970 to 985 at ff, against about 1,590 with
+  the first guide; conv_tt's 351 cycles took 42.5 minutes and conv 29 to 37 minutes, six at
+  once. model_diff read 0 at tt, ff_cold and ff_hot.
+- **y1's common mode at ff_hot is still the solver's within about 10 mV.** conv at ff_hot read
+  its largest y1 common-mode error as 3.2 mV with the first guide (the CI run of c2692d9), 13.9 mV
+  with every edge held at 0.5 ns; a 61-cycle copy read over cycles 41 to 60 gave 13.9 mV (mean
+  -12.7 mV) at 0.5 ns and 6.6 mV (mean -6.0 mV) with the guide at 0.25 ns (y2 17.9 and 16.6 mV).
+  The 50 mV row holds at every setting tried, but this figure has not been shown to stop moving
+  as the guide gets finer: on the open items.
 - **Simulation speed and CI time in the CI run of 17d6db9** (moved here from the README). The
   transistor loop (the drawn cells extracted) ran at about 0.12 cycles a second at tt with the
   CI's runs side by side (conv: 251 cycles in 2090 s), against the architecture's target of 5.
@@ -621,3 +662,18 @@ name the bench and corner that gave them, and say schematic or extracted.
   see, beside the six conversions and the comparator's and the offset's samples. Fix: not made;
   the conversions' speed is the open item speed_conv_ff_cold, and until it is met a CI run can
   time out on a slow machine.
+- **The CI run of 26a81d4 (`.ci/run` on a clean clone, 8 cores, empty HOME) exited 0 after 87
+  minutes**, with the time-step guide by supply over every phase edge: SIGNOFF PASS for ota1,
+  bootsw, int1 and int1sw, SIGNOFF OPEN for metermodulator (37 of 46 rows passed, every failed row
+  on the open items; both planted faults caught). conv took 2550 to 4154 s (ff_hot the shortest,
+  ss_cold the longest; ff_cold 2818 s against 4131 s in the run of 6af36f9) and conv_tt 3608 s
+  (4657 s); each agreement post 4.5 to 6.5 minutes, the model bench 5.6 to 7.8 minutes a
+  corner. The benches' summed run time, by run-folder file times, was about 550 minutes (conv 297
+  with its posts, conv_tt 66, comp_t 59, offset_t 47, model 34). Figures that moved against the
+  run of 6af36f9: agreement 0.010 FS at ss_cold to 0 at every corner; y1_cm's worst 30.3 mV
+  (ff_cold) to 21.8 mV (ss_cold), y2_cm's 36.0 mV (ss_cold) to 35.7 mV (ff_cold); conversion
+  0.0095 to 0.0099 FS at ss_cold; offset_t's mean 0.11 to -0.23 mV and sigma 1.11 to 1.96 mV
+  (10 samples at tt; its deck runs on the guide too, now over p2d's fall at tt). The decision
+  records (tools/decisions.py on each run's decisions.txt): 0 of 200 against the sign of s
+  outside +/-2 mV at tt, ss_cold, ff_cold and ff_hot, 0 of 300 in conv_tt, 2 of 200 at ss_hot
+  (above). Both run times stay over their limits (open item speed_conv_ff_cold).
