@@ -195,24 +195,24 @@ def main():
         "* benches/decision_steps.inc): do not edit by hand. The conversion benches' time-step guide",
         "* (design review, findings R13 and R20): flat PWL sources on nodes of their own, repeated every",
         "* clock period, whose corners are breakpoints every %g ns in windows after the bench's ckn" % spacing,
-        "* starts to fall (clk rises about 1 ns later): the comparator's decision and reset, the",
-        "* adder's reset and the start of phase 2, over clkgen's edges (clkgen_t) with the decision's",
-        "* delay at ss_cold (comp_t). One source for each supply of the specification's corners holds",
+        "* starts to fall (clk rises about 1 ns later), over every rise and fall of clkgen's phases",
+        "* (clkgen_t), pc's rise with the decision's delay at ss_cold (comp_t): the comparator's",
+        "* decision and reset, the adder's reset, and the switches of each phase opening and closing.",
+        "* One source for each supply of the specification's corners holds",
         "* the windows of the corners at that supply, one more those of every corner; the run's",
         "* supply (.param vdd from its header) picks one: each other source's corners move 1 s later,",
         "* past the run's end. (An ngspice .if in place of the offsets left the kit's parameters",
         "* undefined.)",
     ]
-    offs = []
-    for v, ws in sorted(WINDOWS.items()):
-        off = "steps_off_" + tag(v)
-        offs.append(off)
+    supplies = sorted(WINDOWS)
+    offs = ["steps_off_" + tag(v) for v in supplies]
+    for v, off in zip(supplies, offs):
         out.append(".param %s = {abs(vdd - %g) < 1e-3 ? 0 : 1}" % (off, v))
     out.append(".param steps_off_any = {%s == %d ? 0 : 1}" % (" + ".join(offs), len(offs)))
-    for v, ws in sorted(WINDOWS.items()):
+    for v, off in zip(supplies, offs):
         corners = ", ".join(c for c in sorted(SUPPLY) if SUPPLY[c] == v)
-        out.append("* %g V (%s): %s ns" % (v, corners, ", ".join("%g to %g" % w for w in ws)))
-        out += pwl_lines("Vsteps_" + tag(v), "steps_" + tag(v), "steps_off_" + tag(v), points(spacing, ws))
+        out.append("* %g V (%s): %s ns" % (v, corners, ", ".join("%g to %g" % w for w in WINDOWS[v])))
+        out += pwl_lines("Vsteps_" + tag(v), "steps_" + tag(v), off, points(spacing, WINDOWS[v]))
     out.append("* any other supply: %s ns" % ", ".join("%g to %g" % w for w in ALL_WINDOWS))
     out += pwl_lines("Vsteps_any", "steps_any", "steps_off_any", points(spacing, ALL_WINDOWS))
     print("\n".join(out))
