@@ -371,6 +371,10 @@ name the bench and corner that gave them, and say schematic or extracted.
     on from -2 to 132 ns, as the windows for any other supply do. In the CI run of 26a81d4 conv at
     ss_hot still decided 2 of 200 against s (|s| 2.6 and 3.8 mV), so the gap was not the cause;
     open (pending list). The wider window stays, as it holds at least what the first guide held.
+  - The rewrite of tests/test_decision_steps.py dropped six tests of the window check and of the
+    points by mistake (an edit that cut from a new test to the end of the file); a reading of
+    the change found it, and they are back unchanged and pass against the new tool (81 tests in
+    make unit).
   Result (the same six runs, every edge held, 1.62 V before its last change): 0 missed, 0 latch
   upsets and 0 decisions against s at tt, ss_cold, ff_cold and ff_hot and in conv_tt (0 of 300);
   time points a cycle 1,046 at tt (262,423 rows) and 970 to 985 at ff, against about 1,590 with
