@@ -4,7 +4,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV     := build/venv
 PY       := $(VENV)/bin/python
 
-.PHONY: test unit solver-check demo plots layout layout-plot sim-% clean
+.PHONY: test unit solver-check demo plots plots-model flow flow-plot layout layout-plot sim-% clean
 
 # The acceptance check: the tests of the project's own measurement code (tools/, tests/), then
 # signoff, whole, on each configuration in signoff/. Only a last line SIGNOFF PASS is a sign-off;
@@ -26,7 +26,8 @@ unit: $(VENV)/.ok
 
 # The solver check (design review, finding R13): conv_tt at the benches' settings, then again with
 # the tolerance tightened to reltol 1e-4, steps of at most 2 ns and the time-step guide's
-# breakpoints twice as dense (0.25 ns), and the two decision records compared by
+# breakpoints at 0.25 ns (four times as dense as the benches' 1 ns at 1.8 V), and the two decision
+# records compared by
 # tools/decisions.py (decisions against the sign of the adder's output outside +/-2 mV, and the
 # first cycle where the runs decide differently). Prints both run times.
 SOLVER := build/solver
@@ -50,13 +51,37 @@ demo: $(VENV)/.ok
 	$(PY) tools/plot_demo.py build/demo/run/spec/demo/tt/demo.txt build/demo/demo.png
 
 # The datasheet's plots (doc/plots/*.png, committed): ota1's gain against output level at the five
-# corners, drawn by tools/plot_gain.py from ota1_dc runs, and the demo run, by tools/plot_demo.py.
+# corners, drawn by tools/plot_gain.py from ota1_dc runs, the demo run, by tools/plot_demo.py, the
+# model's curves (plots-model) and the decimator's routed block (flow-plot).
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-plots: demo
+plots: demo plots-model flow-plot
 	for c in $(CORNERS); do signoff sim signoff/metermodulator.toml ota1_dc --corner $$c --out build/plots/$$c; \
 	  mkdir -p build/plots/gain; ln -sfn ../$$c/spec/ota1_dc/$$c build/plots/gain/$$c; done
 	$(PY) tools/plot_gain.py build/plots/gain doc/plots/ota1_gain.png
 	cp build/demo/demo.png doc/plots/demo.png
+
+# The model's curves alone: the model bench at tt, ss_cold and ff_hot (one after another, each
+# into build/plots/model_CORNER), then tools/plot_model.py, which rebuilds each corner's parameters
+# from its run folder's block runs (model/blocks.py, read_run), checks them against what the run
+# printed, and draws doc/plots/spectrum_ff_hot.png (-6 dBFS at 490 Hz at ff_hot, the worst corner
+# for SNDR) and doc/plots/sndr_level.png (SNDR against input level at tt and at ss_cold, the worst
+# corner for dynamic range). About 15 minutes alone: the bench runs took 3.5 to 5 minutes each,
+# the loop runs (61 levels at two corners, 1.1 s each) 2.5 minutes.
+MODEL_PLOT_CORNERS := tt ss_cold ff_hot
+plots-model: $(VENV)/.ok layout
+	for c in $(MODEL_PLOT_CORNERS); do rm -rf build/plots/model_$$c; \
+	  signoff sim signoff/metermodulator.toml model --corner $$c --out build/plots/model_$$c || exit 1; done
+	$(PY) tools/plot_model.py --spectrum build/plots/model_ff_hot/spec/model/ff_hot \
+	  --levels build/plots/model_tt/spec/model/tt build/plots/model_ss_cold/spec/model/ss_cold --outdir doc/plots
+
+# The decimator (rtl/sinc3.sv) through the kit's stock OpenROAD flow on sky130hd into build/flow/
+# (flow/sinc3_flow.sh, the bench sinc3_flow: about 2.5 minutes alone), and the picture of its
+# routed block, doc/plots/sinc3_routed.png, drawn from the flow's final GDS by flow/plot_routed.py.
+flow:
+	bash flow/sinc3_flow.sh
+
+flow-plot: flow
+	$(PYTHON_EXE) flow/plot_routed.py build/flow/results/sky130hd/sinc3/base/6_final.gds doc/plots/sinc3_routed.png
 
 # The drawn cells' GDS, from the drawing script (never committed): build/gds/CELL.gds for each
 # cell of DRAWN (ota1 by layout/ota1.py, bootsw by layout/bootsw.py, int1sw by layout/int1sw.py,

@@ -149,7 +149,11 @@ kind. Figures of the conversion runs come from the CI run named in the README (7
        and 498 to 531 ns at 1.98 V, -2 to 132 and 498 to 547 ns at 1.62 V; conv at tt, ff_cold
        and ff_hot and conv_tt at tt, single runs: 0 missed, 0 latch upsets, 0 decisions against
        s, about 1.5 times fewer time points than the first guide (design notes, Speed); in the
-       CI run of 26a81d4 conv at ss_hot decided 2 of 200 against s (|s| 2.6 and 3.8 mV), open
+       CI run of 26a81d4 conv at ss_hot decided 2 of 200 against s (|s| 2.6 and 3.8 mV), open.
+       The spacing now follows the supply too: 1 ns at 1.62 and 1.8 V, 0.5 ns at 1.98 V (conv_tt
+       at tt and conv at ss_cold and ss_hot, signoff sim, single runs: 0 of 300 and 0 of 200
+       against s at tt and ss_cold, 3 of 200 at ss_hot for |s| 2.05 to 2.20 mV; design notes,
+       Speed)
    * - R21
      - the held-phase benches hold each Cb at the loop's voltage
      - a Cb probe (benches/cb_probe.inc, cb_hold.inc: clkgen and the four switch kinds clocked as

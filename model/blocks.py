@@ -4,7 +4,13 @@ measure(workdir, header, netlist, corner_env) writes its decks into workdir, run
 `ngspice -b` there (one thread each, at most three at once; a run that ends non-zero or logs an
 error fails), reads every figure from the runs'
 logs and returns a LoopParams with a one-line source for each measured field. It reads no other
-bench's output and writes no cache: every figure comes from a run of this call.
+bench's output and writes no cache: every figure comes from a run of this call. Its steps are
+base_params() (the capacitors, no simulation), block_decks(), run_decks() and fill() (the logs).
+
+read_run(workdir) rebuilds, with no simulation, the LoopParams that an earlier measure() returned
+in workdir (a model bench's run folder): the same base_params() and fill() on the header, netlist
+and logs left there, once each deck there is found to be the one block_decks() makes now. The
+model bench never calls it; tools/plot_model.py does, to draw a run's curves.
 
 - header, netlist: the files that signoff names in $SIGNOFF_HEADER (models, .temp, .param vdd,
   seed) and $SIGNOFF_NETLIST (every listed cell; ota1, bootsw, int1sw and int1 extracted, int1
@@ -495,7 +501,16 @@ def comp_offset_from(deck, vs, d, vmid):
 
 
 # ---------------------------------------------------------------------------------------------
-# running
+# running, and reading a run's folder back
+
+# the block runs, in the order measure() starts them (longest first)
+DECK_NAMES = ("int1_tran", "comp_off", "int2_tran", "int1_noise", "ota1_dc", "ota2_dc")
+
+
+def _log_errors(text):
+    """The error lines of an ngspice log (ngspice -b ends 0 after some errors)."""
+    return [l for l in text.splitlines() if re.match(r"^\s*Error\b", l, re.I)]
+
 
 def _run(workdir, deck, text):
     wd = Path(workdir)
@@ -507,20 +522,17 @@ def _run(workdir, deck, text):
     LAST_RUNS[deck] = time.monotonic() - t0
     text = (wd / f"{deck}.log").read_text(errors="replace")
     # ngspice -b ends 0 after some errors: its error lines fail the run as its exit code does
-    err = [l for l in text.splitlines() if re.match(r"^\s*Error\b", l, re.I)]
+    err = _log_errors(text)
     if rc != 0 or err:
         raise BlockRunError(f"block run {deck}: ngspice ended {rc}"
                             + (f", {err[0].strip()}" if err else "") + f" (log {wd / deck}.log)")
     return text
 
 
-def measure(workdir, header, netlist, corner_env):
-    """Every block run at the corner; returns a LoopParams (fields as in model/params.py)."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
-    LAST_RUNS.clear()
-    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+def base_params(header, netlist, corner_env):
+    """(p, netlist_text): a LoopParams with the fields that need no simulation filled (the
+    capacitors and their kT/C from the netlist and the kit's MIM model at the corner, vcm, vref),
+    each with its source; header, netlist: paths; corner_env as measure()'s."""
     header_text, netlist_text = Path(header).read_text(), Path(netlist).read_text()
     vdd = float(corner_env["SIGNOFF_VDD"])
     temp_k = float(corner_env["SIGNOFF_TEMP"]) + 273.15
@@ -559,8 +571,12 @@ def measure(workdir, header, netlist, corner_env):
     p.vcm, p.vref = vdd / 2, 0.8
     src["vcm"] = "VDD/2 at the corner"
     src["vref"] = "vrefp - vrefn = 0.8 V (the bench's references)"
+    return p, netlist_text
 
-    # the block runs, longest first, at most MAX_PARALLEL at once
+
+def block_decks(header, netlist, netlist_text):
+    """{deck: text} of every block run, in the order of DECK_NAMES (header, netlist: absolute
+    paths, as the decks include them)."""
     decks = {
         "int1_tran": int1_deck(header, netlist),
         "comp_off": comp_deck(header, netlist),
@@ -569,11 +585,29 @@ def measure(workdir, header, netlist, corner_env):
         "ota1_dc": bench_deck("ota1_dc.sp", header, netlist, netlist_text),
         "ota2_dc": bench_deck("ota2_dc.sp", header, netlist, netlist_text),
     }
+    assert tuple(decks) == DECK_NAMES
+    return decks
+
+
+def run_decks(workdir, decks):
+    """Runs each deck in workdir (in the order given, at most MAX_PARALLEL at once); returns
+    {deck: log text}. A run that ends non-zero or logs an error raises BlockRunError."""
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as ex:
         futs = {k: ex.submit(_run, workdir, k, v) for k, v in decks.items()}
-        logs = {k: f.result() for k, f in futs.items()}
+        return {k: f.result() for k, f in futs.items()}
 
-    fill(p, logs, vdd)
+
+def measure(workdir, header, netlist, corner_env):
+    """Every block run at the corner; returns a LoopParams (fields as in model/params.py)."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    LAST_RUNS.clear()
+    header, netlist = str(Path(header).resolve()), str(Path(netlist).resolve())
+    p, netlist_text = base_params(header, netlist, corner_env)
+    # the block runs, longest first, at most MAX_PARALLEL at once
+    logs = run_decks(workdir, block_decks(header, netlist, netlist_text))
+    fill(p, logs, float(corner_env["SIGNOFF_VDD"]))
     return p
 
 
@@ -587,6 +621,51 @@ def measure_from_env(workdir, env=os.environ):
         if not Path(env[k]).is_file():
             raise BlockRunError(f"{k} names no file: {env[k]}")
     return measure(workdir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env)
+
+
+def header_corner(header_text):
+    """The corner as measure() takes it, from a header's last `.param vdd=` and `.temp` lines:
+    {SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED} (the seed empty: a run outside a mismatch run)."""
+    vdd = re.findall(r"^\s*\.param\s+vdd\s*=\s*(" + _NUM + r")\s*$", header_text, re.M | re.I)
+    temp = re.findall(r"^\s*\.temp\s+(" + _NUM + r")\s*$", header_text, re.M | re.I)
+    if not vdd or not temp:
+        raise BlockRunError("the header sets no .param vdd or no .temp")
+    return {"SIGNOFF_VDD": vdd[-1], "SIGNOFF_TEMP": temp[-1], "SIGNOFF_SEED": ""}
+
+
+def read_run(workdir, header=None, netlist=None, corner_env=None):
+    """The LoopParams that an earlier measure() call in workdir returned, rebuilt with no
+    simulation from what it left there: base_params() on its header and netlist (by default
+    header.spice and cells.spice in workdir, where signoff puts a command bench's
+    $SIGNOFF_HEADER and $SIGNOFF_NETLIST), and fill() on its block runs' logs. corner_env: as
+    measure()'s; by default header_corner() of the header (no mismatch seed).
+
+    Each deck in workdir must be, byte for byte, the deck that block_decks() makes now from that
+    header and netlist (else the logs are not this code's runs, and could be misread), and each
+    log must be free of ngspice's error lines; otherwise BlockRunError."""
+    workdir = Path(workdir)
+    header = str(Path(header or workdir / "header.spice").resolve())
+    netlist = str(Path(netlist or workdir / "cells.spice").resolve())
+    for f in (header, netlist):
+        if not Path(f).is_file():
+            raise BlockRunError(f"run folder {workdir}: no file {f}")
+    if corner_env is None:
+        corner_env = header_corner(Path(header).read_text())
+    p, netlist_text = base_params(header, netlist, corner_env)
+    logs = {}
+    for deck, text in block_decks(header, netlist, netlist_text).items():
+        sp, log = workdir / f"{deck}.sp", workdir / f"{deck}.log"
+        if not sp.is_file() or not log.is_file():
+            raise BlockRunError(f"run folder {workdir}: block run {deck} has no deck or no log")
+        if sp.read_text() != text:
+            raise BlockRunError(f"run folder {workdir}: {deck}.sp is not the deck that "
+                                f"model/blocks.py makes now from {header} and {netlist}")
+        logs[deck] = log.read_text(errors="replace")
+        err = _log_errors(logs[deck])
+        if err:
+            raise BlockRunError(f"block run {deck}: {err[0].strip()} (log {log})")
+    fill(p, logs, float(corner_env["SIGNOFF_VDD"]))
+    return p
 
 
 def fill(p, logs, vdd):

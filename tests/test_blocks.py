@@ -244,3 +244,71 @@ def test_fit_steps_split_recovers_up_and_down_gains():
     (gu, gd), leak, k, rms, _ = B.fit_steps(y, x, 2, split=True)
     assert (gu, gd, leak, k) == pytest.approx((0.97, 0.70, 1e-3, 1e-6), rel=1e-6, abs=1e-12)
     assert rms < 1e-12
+
+
+# ---- a run's folder read back (read_run): the parameters that measure() returned, no simulation
+
+def _fake_runs(monkeypatch):
+    """measure() with each ngspice run replaced by the known-answer log of its deck."""
+    known = logs()
+
+    def run(workdir, deck, text):
+        (Path(workdir) / f"{deck}.sp").write_text(text)
+        (Path(workdir) / f"{deck}.log").write_text(known[deck])
+        B.LAST_RUNS[deck] = 0.0
+        return known[deck]
+    monkeypatch.setattr(B, "_run", run)
+
+
+def _measured_folder(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text(kit_files(kit).replace("vdd=1.62", "vdd=1.8"))
+    (run / "cells.spice").write_text(NETLIST)
+    _fake_runs(monkeypatch)
+    env = {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": ""}
+    return run, B.measure(run, run / "header.spice", run / "cells.spice", env)
+
+
+def test_read_run_gives_what_measure_gave(tmp_path, monkeypatch):
+    run, p = _measured_folder(tmp_path, monkeypatch)
+    q = B.read_run(run)
+    assert q == p                     # every field and every source line
+    assert q.gain1 and q.settle1 != 0 and q.c1p != LoopParams().c1p
+    # the corner from the header: .param vdd and .temp, no seed
+    assert B.header_corner((run / "header.spice").read_text()) == {
+        "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": ""}
+    # another corner than the run's is another record (kT/C at another temperature)
+    other = B.read_run(run, corner_env={"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+    assert other.var_in1 == pytest.approx(p.var_in1 * 300.15 / 233.15)
+
+
+def test_read_run_refuses_a_deck_this_code_did_not_make(tmp_path, monkeypatch):
+    run, _ = _measured_folder(tmp_path, monkeypatch)
+    sp = run / "int2_tran.sp"
+    sp.write_text(sp.read_text().replace("y2_3", "y2_03"))
+    with pytest.raises(B.BlockRunError, match="int2_tran.sp is not the deck"):
+        B.read_run(run)
+
+
+def test_read_run_missing_or_failed_log_fails(tmp_path, monkeypatch):
+    run, _ = _measured_folder(tmp_path, monkeypatch)
+    log = run / "comp_off.log"
+    log.write_text("Error: no such vector vs_3\n" + log.read_text())
+    with pytest.raises(B.BlockRunError, match="comp_off.*Error"):
+        B.read_run(run)
+    log.unlink()
+    with pytest.raises(B.BlockRunError, match="comp_off has no deck or no log"):
+        B.read_run(run)
+    (run / "cells.spice").unlink()
+    with pytest.raises(B.BlockRunError, match="no file"):
+        B.read_run(run)
+
+
+def test_header_corner_needs_vdd_and_temp():
+    with pytest.raises(B.BlockRunError, match="vdd"):
+        B.header_corner(".temp 27\n")
+    with pytest.raises(B.BlockRunError, match="temp"):
+        B.header_corner(".param vdd=1.8\n")

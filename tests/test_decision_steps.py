@@ -85,8 +85,13 @@ def _time_points(vdd, tmp_path):
         return [float(ln.split()[0]) * 1e9 for ln in f if ln.strip()]
 
 
-def _breaks(windows):
-    return [p + k * ds.PERIOD for k in (0, 1) for p in ds.points(ds.SPACING, windows)[1:-1]]
+def _breaks(windows, spacing=ds.SPACING):
+    return [p + k * ds.PERIOD for k in (0, 1) for p in ds.points(spacing, windows)[1:-1]]
+
+
+def _spacing(vdd):
+    """The guide's spacing at a supply: its own, or the finest for any other supply."""
+    return ds.SPACING_BY_SUPPLY.get(vdd, ds.SPACING)
 
 
 def _hit(t, pts):
@@ -95,14 +100,15 @@ def _hit(t, pts):
 
 @pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98, 1.7])
 def test_the_run_takes_its_supplys_breakpoints_only(vdd, tmp_path):
-    # at a corner's supply, every breakpoint of that supply's windows is a time point in both
-    # periods, and of another supply's that its own windows lack almost none (a step may land on
-    # one by chance after the period's end); any other supply (1.7 V) takes the windows of every
-    # corner, as 1.62 V does
+    # at a corner's supply, every breakpoint of that supply's windows, at its spacing, is a time
+    # point in both periods, and of another supply's that its own windows lack almost none (a step
+    # may land on one by chance after the period's end); any other supply (1.7 V) takes the
+    # windows of every corner at the finest spacing
     pts = _time_points(vdd, tmp_path)
-    own = _breaks(ds.WINDOWS.get(vdd, ds.ALL_WINDOWS))
+    own = _breaks(ds.WINDOWS.get(vdd, ds.ALL_WINDOWS), _spacing(vdd))
     assert all(_hit(t, pts) for t in own)
-    others = set(b for ws in list(ds.WINDOWS.values()) + [ds.ALL_WINDOWS] for b in _breaks(ws))
+    others = set(b for v, ws in list(ds.WINDOWS.items()) + [(None, ds.ALL_WINDOWS)]
+                 for b in _breaks(ws, _spacing(v)))
     foreign = [t for t in others if not _hit(t, own)]
     assert bool(foreign) == (set(own) != set(_breaks(ds.ALL_WINDOWS)))
     assert sum(_hit(t, pts) for t in foreign) <= 0.02 * len(foreign)

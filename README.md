@@ -56,7 +56,11 @@ and both planted faults caught); the history of earlier runs is in the design no
 | sndr: -6 dBFS at 490 Hz | at least 78 dB | 81.65 dB | ff_hot | model | met at every corner (81.65 to 83.09 dB) |
 | agreement: \|model mean - transistor mean\|, conv's 200 cycles | at most 0.02 FS | 0 FS | every corner | conv and its post, loop and model | met |
 | agreement_tt: the same over conv_tt's 300 cycles | at most 0.02 FS | 0 FS | tt | conv_tt and its post, loop and model | met |
-| decimator_bench, decimator_reset, decimator_routed, decimator_setup_slack, decimator_hold_slack | | none | | | not built (pending) |
+| decimator_bench: words that differ from the model's (363 words, five segments) | 0 | 0 | no corner | sinc3_tb, logic (Icarus) | met |
+| decimator_reset: output bits x or z from the first reset on | 0 | 0 | no corner | sinc3_tb, logic (Icarus) | met |
+| decimator_routed: detailed-route DRC, antenna and unrouted nets | 0 | 0 | no corner | sinc3_flow, stock OpenROAD flow on sky130hd | met |
+| decimator_setup_slack: worst of the slow and fast Liberty, 5% derate | at least 0 ns | 8.912 ns (rst_n's 10 ns bound; clocked paths 390 ns and more) | slow | sinc3_flow, routed, RC extracted | met |
+| decimator_hold_slack: the same | at least 0 ns | 0.149 ns (the synchronised reset's removal) | fast | sinc3_flow, routed, RC extracted | met |
 
 The drawn cells' own configurations (kind analog: KLayout and Magic DRC, netgen LVS, rows on the
 extracted netlist):

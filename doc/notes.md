@@ -403,6 +403,21 @@ name the bench and corner that gave them, and say schematic or extracted.
   latched bit changed state at the start of phase 2 in 6 of 300 cycles, and 0.00005 FS in that of
   17d6db9.
 
+- **The guide's spacing by supply (attempt 6 on the conversions' speed).** The 0.5 ns spacing was
+  set by ff_hot, where 1 ns decided 9 of 50 against s; at ss_cold 1 and 2 ns had left every
+  decision by the sign of s. With 1 ns at 1.62 and 1.8 V and 0.5 ns kept at 1.98 V
+  (tools/decision_steps.py, SPACING_BY_SUPPLY), single signoff sim runs with their agreement
+  posts, three side by side: conv_tt at tt 34 minutes (0 of 300 against s, mean error 0.00003 FS,
+  73.47 uW), conv at ss_cold 33 minutes (0 of 200, 0.00013 FS, y1_cm 16.4 mV, y2_cm 21.1 mV,
+  headroom 0.554 V) and at ss_hot 30 minutes (3 of 200 against s for |s| of 2.05, 2.07 and
+  2.20 mV, where 0.5 ns had left 2 for 2.6 and 3.8 mV; agreement 0); no missed decision and no
+  latch upset. With 0.5 ns the same runs took 77, 79 and 75 minutes in the CI run of ed68650,
+  with every bench beside them, so the two are not alike in load. What moved: conv's mean error
+  at ss_cold, 0.0099 to 0.00013 FS (a 200-cycle mean moves by 0.01 for each decision; the
+  decisions part from cycle 51 on, as they do between any two settings), and the largest
+  common-mode errors at ss_cold, y1 21.8 to 16.4 mV and y2 33.9 to 21.1 mV, inside their 50 mV
+  rows; like y1's common mode at ff_hot, they are not yet shown to settle.
+
 ## The first integrator's noise (design review, finding R16)
 
 - **The implied DR was 88.4 dB at ff_hot** against the 89 dB needed before drawing (int1_noise,
@@ -681,3 +696,38 @@ name the bench and corner that gave them, and say schematic or extracted.
   records (tools/decisions.py on each run's decisions.txt): 0 of 200 against the sign of s
   outside +/-2 mV at tt, ss_cold, ff_cold and ff_hot, 0 of 300 in conv_tt, 2 of 200 at ss_hot
   (above). Both run times stay over their limits (open item speed_conv_ff_cold).
+
+## The decimator (rtl/sinc3.sv, its benches sinc3_tb and sinc3_flow)
+
+- **The sinc3's bench compares words with the model's own filter, not with a copy of the RTL.**
+  model/sinc3.py builds the 766 coefficients as three boxcars of 256 ones convolved and makes
+  each word by a direct convolution (int64); the RTL computes it with integrators and combs that
+  wrap modulo 2^26. The alignment (two edges through the reset synchroniser, three edges from the
+  newest sample to the word) is a constant of the model that the bench reads, not searched for.
+  Slips tried on scratch copies while writing the bench, each caught: a latency of 2 in place of
+  3 (328 of 363 words wrong), one synchroniser flop (363 wrong, and x from bs getting in), bs
+  mapped to 0/+1 (350), the second comb's delay from the wrong word (353), dvalid one clock too
+  long (712 failures), dout not reset (13,598 unknown bits), a synchronous-only reset (54). The
+  planted one, the third comb's delay register one bit short, makes 118 of 363 words wrong: only
+  words after a second-comb output outside 25 bits move, so the tone and the DC segments catch
+  it and the seeded random segment does not.
+- **Icarus 12 (/usr/bin) cannot initialise a whole unpacked array in its declaration**; the
+  bench's reset timings are functions, so it runs under Icarus 12 and 13 alike.
+- **The stock flow read the SDC's -period 1000 (ns) as picoseconds for ABC**, which then mapped
+  for a 1 GHz clock. Fix: ABC_CLOCK_PERIOD_IN_PS = 1000000 in flow/config.mk (and ABC_AREA).
+- **SDC_FILE is unset by the flow's clock-tree step**, so the post-CTS hook (flow/post_cts.tcl),
+  which sources the SDC again with the tree built (port budgets from the registers' mean clock
+  arrival), finds it under SINC3_SDC.
+- **The router's 5_route_drc.rpt is empty when routing is clean**, so an empty or missing report
+  could read as 0: flow/sinc3_flow.sh requires the report to exist and its count to equal the
+  route log's last "Number of violations".
+- **The flow's 6_final.spef is at nominal RC**: the script extracts each corner again with the
+  kit's maximum (slow) and minimum (fast) OpenRCX rules; against the nominal SPEF the slacks
+  moved by at most 46 ps. openroad reports a Tcl error as `Error:`, not `[ERROR`: the script
+  checks the exit status and both.
+- **What sets the slacks** (sinc3_flow, signoff sim in the working tree before the CI run): the
+  worst setup slack, 8.91 ns, is rst_n's path to the synchroniser's clear pins, bounded at 10 ns
+  by the constraints (the reset is asynchronous: no recovery check against a clock it has no
+  relation to); the clocked paths have hundreds of ns (bs into the first integrator 390 ns at the
+  slow corner). The worst hold slack, 0.149 ns, is the synchronised reset's removal check at the
+  fast corner, with the flow's hold margin at 0.1 ns.
