@@ -697,6 +697,23 @@ name the bench and corner that gave them, and say schematic or extracted.
   outside +/-2 mV at tt, ss_cold, ff_cold and ff_hot, 0 of 300 in conv_tt, 2 of 200 at ss_hot
   (above). Both run times stay over their limits (open item speed_conv_ff_cold).
 
+- **The CI run of 44ea3da (`.ci/run` on a clean clone, 8 cores, empty HOME) exited 0 after 67
+  minutes**, the first inside the 80-minute limit, with the decimator and its two benches and the
+  guide's spacing by supply: SIGNOFF PASS for ota1, bootsw, int1 and int1sw, SIGNOFF OPEN for
+  metermodulator (42 of 46 rows passed, every failed row on the open items; the three planted
+  faults caught, 704 s). The spec check took 3270 s: conv 1714 (tt) to 2611 s (ss_cold), conv_tt
+  2532 s, each agreement post 4.9 to 7.8 minutes; conv at ff_cold and ff_hot, still at 0.5 ns,
+  took 2399 and 2174 s against 3640 and 3453 s in the run of ed68650, with less load beside them.
+  The benches' summed run time, by run-folder file times, was 432 minutes (about 550 before):
+  conv 218, comp_t 49, conv_tt 48, offset_t 43, model 29, sinc3_flow 3.7. Figures that moved
+  against the run of ed68650: conversion at ss_cold 0.0099 to 0.00013 FS (the worst now 0.00028
+  FS at tt), y1_cm's worst 21.8 mV (ss_cold) to 20.9 mV (tt), headroom 0.536 to 0.554 V (ss_cold),
+  power 73.3 to 73.5 uW, offset_t's mean -0.23 to -0.34 mV and sigma 1.96 to 2.78 mV (its deck runs
+  on the guide, now at 1 ns at tt); the decision records: 0 against the sign of s at tt, ss_cold,
+  ff_cold, ff_hot and in conv_tt, 3 of 200 at ss_hot (|s| 2.05 to 2.20 mV, the same cycles as the
+  signoff sim run). The decimator's rows: failures 0 of 363 words, reset_unknowns 0, violations 0,
+  setup slack 8.912 ns, hold slack 0.149 ns, as in the runs before it.
+
 ## The decimator (rtl/sinc3.sv, its benches sinc3_tb and sinc3_flow)
 
 - **The sinc3's bench compares words with the model's own filter, not with a copy of the RTL.**
