@@ -2,8 +2,9 @@
 
 **A second-order, single-bit, discrete-time delta-sigma modulator with its sinc3 decimator, on
 SKY130 (sky130A), for the measurement channel of an industrial process transmitter.**
-86 dB of dynamic range in a 1.95 kHz band at a 1 MHz clock (OSR 256), from a 1.62 to 1.98 V
-supply over -40 to 125 C, in regular 1.8 V devices only (nfet_01v8, pfet_01v8) and the kit's MIM
+Specified for 86 dB of dynamic range in a 1.95 kHz band at a 1 MHz clock (OSR 256), from a 1.62
+to 1.98 V supply over -40 to 125 C: the model reads 87.2 to 88.8 dB at four of the five corners
+and 83.2 dB at ss_cold, which is an open item (below). Regular 1.8 V devices only (nfet_01v8, pfet_01v8) and the kit's MIM
 capacitors. The first integrator is built on the output swing-enhanced gain-boost inverter: an
 inverter with cascodes whose gates are driven by folded-cascode boosters through level-shift
 branches. The decimator, synthesisable SystemVerilog, turns the bitstream into 26-bit words at
@@ -22,8 +23,9 @@ each with its best figure; this page repeats them under Open items.
   auto-zero and capacitive common-mode feedback, INT2 (c2 = 1/5) on a cascode inverter, a passive
   charge-sharing adder (y2's weight over y1's 2.5) and a StrongARM comparator with an SR latch:
   noise transfer function (1 - z^-1)^2.
-- Bootstrapped input and reference switches: the same on-resistance over the whole input range
-  and no device over VDD in steady state.
+- Bootstrapped input and reference switches: at most 0.62 kOhm over inputs 0.3 V to VDD-0.3 V
+  at ss_cold (sw_ron, extracted bootsw), and no device over VDD in steady state (on the clock's
+  edges 1.9833 V at ff_hot against 1.98 V: an open item).
 - Every bias from one 1 uA input; every phase (p1, p1d, p1a, p2, p2d, p2h, pc) from one clk by an
   on-chip non-overlapping clock generator.
 - 73.5 uW at 1.8 V, 27 C, converting -0.5 FS (conv_tt, tt, loop; CI run of 44ea3da).
