@@ -24,7 +24,8 @@ each with its best figure; this page repeats them under Open items.
   charge-sharing adder (y2's weight over y1's 2.5) and a StrongARM comparator with an SR latch:
   noise transfer function (1 - z^-1)^2.
 - Bootstrapped input and reference switches: at most 0.62 kOhm over inputs 0.3 V to VDD-0.3 V
-  at ss_cold (sw_ron, extracted bootsw), and no device over VDD in steady state (on the clock's
+  at ss_cold (sw_ron, extracted bootsw) and 0.947 kOhm at ss_hot, the worst (signoff's bootsw
+  configuration, extracted), and no device over VDD in steady state (on the clock's
   edges 1.9833 V at ff_hot against 1.98 V: an open item).
 - Every bias from one 1 uA input; every phase (p1, p1d, p1a, p2, p2d, p2h, pc) from one clk by an
   on-chip non-overlapping clock generator.
