@@ -96,7 +96,7 @@ The project's own rows and figures shown but not locked:
 | ota1_gain_corners: ota1 gain at every corner | 60 dB | 94.7 dB | ff_hot | ota1_dc, extracted |
 | ota1_gain_hot_mismatch (shown): 20 samples at ss_hot and ff_hot | 60 dB | 91.2 dB | ff_hot | ota1_dc, extracted |
 | bias_current: current into ibias against 1 uA (1 uA with 100 MOhm across it) | within 2% | +1.41% | ff_hot | ota1_dc |
-| int1_boot_drive: gate drive of the closed switches, Cb held at the loop's voltage | 0.9 VDD | 0.806 VDD (missed at every corner, pending) | ff_hot | int1_loop, extracted int1 |
+| int1_boot_drive: gate drive of the closed switches, Cb held at the loop's voltage | 0.9 VDD | 0.806 VDD (missed at every corner, pending; two attempts in doc/attempts/, not adopted) | ff_hot | int1_loop, extracted int1 |
 | int2_boot_drive: the same, Cb held at VDD | 0.9 VDD | 0.971 VDD | ff_hot | int2_loop, schematic (its bootsw extracted) |
 | az_stability: each OTA's auto-zero loop, phase 1 | 50 deg | 73.7 deg | ss_cold | az_loop, extracted int1 |
 | boost_n_margin, boost_p_margin (shown): worst over every crossing, int1 held in phase 2 | 60 deg | 59.92, 59.69 deg (missed) | ff_cold | ota1_boost, extracted int1 |

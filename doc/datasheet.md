@@ -311,8 +311,10 @@ Each is in `signoff/pending` with its reason and attempts; every one is still ru
   attempts; met at the other corners (87.19 to 88.75 dB). INT2 loses 5.9% of its held output a
   cycle at ss_cold as its output switch and the adder's Ca2 switch open; the fix needs clkgen to
   open s's reset, then Ca2's switches, then INT2's output switch.
-- int1_boot_drive: 0.806 to 0.876 VDD against 0.9 VDD (int1_loop, extracted int1): a larger
-  bootstrap capacitor and a redraw of bootsw and int1; not attempted.
+- int1_boot_drive: 0.806 to 0.876 VDD against 0.9 VDD (int1_loop, extracted int1; CI run of
+  44ea3da). Two attempts by capacitance (a 510 fF bootstrap capacitor in bootsw, drawn, then larger
+  shared drivers) were not adopted: the larger capacitor took the model's dynamic range at
+  ss_cold to 68.7 dB through both integrators' held loss, a cause still to be found.
 - boot_stress_edges and bootdrv_stress_edges: 1.9833 and 1.9830 V against 1.98 V at ff_hot, out
   of reach after three attempts each: the devices' gates sit on lines that a CMOS driver takes a
   few mV past the rails.

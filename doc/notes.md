@@ -133,6 +133,19 @@ name the bench and corner that gave them, and say schematic or extracted.
   run's spice/.spiceinit (which sets ngbehavior=hsa) gave cb_sw 1.42 V instead of 1.66 V at
   ff_hot: copy that .spiceinit beside the deck.
 
+- **int1_boot_drive by capacitance (two attempts, doc/attempts/int1_boot_drive/).** bootsw's Cb
+  grown from about 140 to 510 fF, with Mct 2/0.3 um so that the larger capacitor recharges inside
+  the steady window, drawn (bootsw, int1sw and int1 passed signoff): the bootsw switches keep
+  0.938 to 0.957 VDD of their capacitor in int1_loop, but the row read 0.853 to 0.898 VDD, the
+  least drive then the shared bootstrap drivers'. What failed: the model bench on that bootsw read
+  the dynamic range at ss_cold 68.75 dB and the SNDR 73.80 dB, with INT2's held loss a cycle
+  0.059 to 0.111 and INT1's 0.0013 to about 0.011 (the loss the circuit's: 0.1146 at reltol 1e-5
+  and 1 ns steps); boot_stress_edges rose to 2.029 V at ff_hot. Cause: not shown yet. Growing the
+  drivers too (nc 12 and 8) moved no figure, since three benches (cb_probe.inc, bootdrv_t,
+  int2_loop) hold their own copies of the drivers at nc 4 and 3; copies of their decks at 12 and 8
+  read 0.957 and 0.938 VDD at ss_cold and ff_hot, with the drivers' steady stress over its bound at
+  ss_cold. Fix: none adopted; the row stays open.
+
 ## The first integrator in the running modulator
 
 - **INT1 did not settle: the boosters locked up.** int1_step (the whole modulator, tt) read
