@@ -727,6 +727,11 @@ name the bench and corner that gave them, and say schematic or extracted.
   signoff sim run). The decimator's rows: failures 0 of 363 words, reset_unknowns 0, violations 0,
   setup slack 8.912 ns, hold slack 0.149 ns, as in the runs before it.
 
+- **The CI run of 680c2a3 (`.ci/run` on a clean clone, 8 cores, empty HOME) exited 0 after 68
+  minutes**, after commits of documents and the open items' text only: the same verdicts and the
+  same failed rows as the run of 44ea3da (42 of 46; three planted faults caught, 655 s); conv took
+  1981 (tt) to 2645 s (ss_cold) and conv_tt 2779 s; the benches' summed run time 438 minutes.
+
 ## The decimator (rtl/sinc3.sv, its benches sinc3_tb and sinc3_flow)
 
 - **The sinc3's bench compares words with the model's own filter, not with a copy of the RTL.**
