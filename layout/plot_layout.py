@@ -9,11 +9,13 @@ import os
 import sys
 import zlib
 
+import klayout.db as db
 import klayout.lay as lay
 
 # layers shown (the rest, implants and npc, would hide the devices): GDS layer/datatype
 SHOWN = {"64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44",
          "69/20", "69/44", "70/20", "70/44", "71/20", "89/44", "70/5"}
+SOLID = {64, 70, 71, 89}  # filled; the other layers hatched
 
 
 def png_text(path, key, text):
@@ -26,19 +28,20 @@ def png_text(path, key, text):
     open(path, "wb").write(data[:at] + entry + data[at:])
 
 
-def main():
-    gds, png = sys.argv[1], sys.argv[2]
-    width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+def draw(gds, png, width, shown, solid, margins=(1.0, 1.0, 1.0, 1.0), generator="layout/plot_layout.py"):
+    """Draws the GDS's top cell into a PNG WIDTH pixels wide: the layers in SHOWN (layer/datatype)
+    only, those whose layer is in SOLID filled, the rest hatched; MARGINS (left, bottom, right,
+    top, um) round the cell's box; the PNG's header names GENERATOR and the GDS."""
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     it = view.begin_layers()
     while not it.at_end():
         node = it.current()
-        shown = f"{node.source_layer}/{node.source_datatype}" in SHOWN
-        node.visible = shown
-        if shown:
-            node.dither_pattern = 5 if node.source_layer not in (64, 70, 71, 89) else 1
+        on = f"{node.source_layer}/{node.source_datatype}" in shown
+        node.visible = on
+        if on:
+            node.dither_pattern = 1 if node.source_layer in solid else 5
             node.transparent = True
         it.next()
     view.max_hier()
@@ -49,11 +52,17 @@ def main():
     view.set_config("default-text-size", "1.2")
     view.set_config("apply-text-trans", "false")
     view.set_config("text-color", "#000000")
-    box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
+    b = view.cellview(0).layout().top_cell().dbbox()
+    box = db.DBox(b.left - margins[0], b.bottom - margins[1], b.right + margins[2], b.top + margins[3])
     view.zoom_box(box)
     height = int(width * box.height() / box.width())
     view.save_image(png, width, height)
-    png_text(png, "Software", f"layout/plot_layout.py from {os.path.relpath(gds)}")
+    png_text(png, "Software", f"{generator} from {os.path.relpath(gds)}")
+
+
+def main():
+    width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
+    draw(sys.argv[1], sys.argv[2], width, SHOWN, SOLID)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ signoff starts this command in the project's root with a run folder of its own i
    a reset asserted and released between clock edges, every word compared, unknown outputs
    counted from the first assertion on);
 4. prints the bench's figures: failures, words_checked, words_expected, reset_unknowns, and the
-   run's size (segments, samples, resets, full_scale_words).
+   run's size as the SV bench read it (segments, samples, resets); the model's count of
+   full-scale words as a comment line.
 Anything that fails to run (no SIGNOFF_DIR; iverilog or vvp missing or failing, any warning of
 iverilog -Wall, anything vvp writes to stderr; a line of the bench's output that is not
 understood, a figure missing, a word count other than the model's) ends the bench with no figure
@@ -191,7 +192,7 @@ def main():
         print(f"# {f}")
     for k in FIGURES:
         print(f"{k} = {results[k]}")
-    print(f"full_scale_words = {n_fs}")
+    print(f"# the model's words at exactly +/-2^24 (the runs of ones and zeros): {n_fs}")
     print(f"# run time {time.time() - t0:.1f} s")
     return 0
 
