@@ -95,7 +95,10 @@ kind. Figures of the conversion runs come from the CI run named in the README (7
        and 1.9830 V (bootdrv_t) against 1.98 V, from 2.10 V before the rework and 1.9871 V before
        the dummy Mdn on n; the figure is now Mcb's gate on the bench's ckb line, which the kit
        inverter drives 3 mV over VDD, and inside the cells 1.9828 V (Mct); gate resistors against
-       the lines' bump were tried on bootdrv (third attempt) and made Mpn's gate worse; pending
+       the lines' bump were tried on bootdrv (third attempt) and made Mpn's gate worse; pending.
+       In the running modulator the DAC gating and clock lines overshoot the rails on their edges,
+       and devices on them exceed 1.98 V by more at ff_hot and ff_cold (failing, not measured by
+       either row)
    * - R16
      - the first integrator's noise before drawing
      - int1_noise (.noise of the held phase, referred to the input, an estimate)

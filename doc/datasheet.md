@@ -26,7 +26,9 @@ each with its best figure; this page repeats them under Open items.
 - Bootstrapped input and reference switches: at most 0.62 kOhm over inputs 0.3 V to VDD-0.3 V
   at ss_cold (sw_ron, extracted bootsw) and 0.947 kOhm at ss_hot, the worst (signoff's bootsw
   configuration, extracted), and no device over VDD in steady state (on the clock's
-  edges 1.9833 V at ff_hot against 1.98 V: an open item).
+  edges 1.9833 V at ff_hot against 1.98 V in sw_ron, whose clock lines come from kit inverters;
+  in the running modulator the DAC gating and clock lines overshoot the rails on their edges, and
+  devices on them exceed 1.98 V by more at ff_hot and ff_cold (failing): an open item).
 - Every bias from one 1 uA input; every phase (p1, p1d, p1a, p2, p2d, p2h, pc) from one clk by an
   on-chip non-overlapping clock generator.
 - 73.5 uW at 1.8 V, 27 C, converting -0.5 FS (conv_tt, tt, loop; CI run of 44ea3da).
@@ -316,8 +318,10 @@ Each is in `signoff/pending` with its reason and attempts; every one is still ru
   shared drivers) were not adopted: the larger capacitor took the model's dynamic range at
   ss_cold to 68.7 dB through both integrators' held loss, a cause still to be found.
 - boot_stress_edges and bootdrv_stress_edges: 1.9833 and 1.9830 V against 1.98 V at ff_hot, out
-  of reach after three attempts each: the devices' gates sit on lines that a CMOS driver takes a
-  few mV past the rails.
+  of reach after three attempts each: in sw_ron and bootdrv_t the gates sit on lines that a kit
+  inverter takes a few mV past the rails; in the running modulator the DAC gating and clock lines
+  go further past them, and devices there exceed 1.98 V by more at ff_hot and ff_cold (failing,
+  not measured by either row).
 - speed_conv_ff_cold: the CI run of 44ea3da took 67 minutes on 8 cores, inside its 80-minute
   limit, but the benches' summed run time, 432 minutes, is over the 200 minutes a 2-core machine
   allows, and the conversions take 29 to 49 minutes each against an aim of 20.
