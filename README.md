@@ -102,7 +102,7 @@ The project's own rows and figures shown but not locked:
 | boost_n_margin, boost_p_margin (shown): worst over every crossing, int1 held in phase 2 | 60 deg | 59.92, 59.69 deg (missed) | ff_cold | ota1_boost, extracted int1 |
 | int1_settling (shown): step left at 460 ns | 100 ppm | 126.1 ppm (missed; 3.5 ppm at ss_cold, 4.3 ppm at tt): at ff_hot the step is over by 0.5 us and the rest is a drift of the held phase | ff_hot | int1_step, loop |
 | boot_stress_steady, bootdrv_stress_steady: largest device voltage, steady | 1.0 VDD | 1.0 VDD | ss_cold | sw_ron, bootdrv_t |
-| boot_stress_edges, bootdrv_stress_edges: largest device voltage, edges | 1.98 V | 1.9833 V, 1.9830 V (missed, pending, three attempts in doc/attempts/): sw_ron's clock lines; exceeded by more in the running modulator at the fast corners (failing) | ff_hot | sw_ron (extracted bootsw), bootdrv_t |
+| boot_stress_edges, bootdrv_stress_edges: largest device voltage, edges | 1.98 V | 1.9833 V, 1.9830 V (missed, pending, three attempts in doc/attempts/): sw_ron's and bootdrv_t's clock lines; exceeded by more in the running modulator at the fast corners (failing) | ff_hot | sw_ron (extracted bootsw), bootdrv_t |
 | clk_gap12, clk_gap21: non-overlap | 5 to 30 ns | 7.20 ns | ff_cold | clkgen_t, schematic |
 | clk_pc_before_p2h, clk_p2h_before_p1a: the adder's plates held through the decision | 0.5 ns, 2 ns | 1.41 ns, 5.38 ns | ff_cold | clkgen_t, schematic |
 | comp_delay: 1 mV decision | at most 20 ns | 2.30 ns | ss_cold | comp_t, schematic (the adder's bootsw extracted) |
